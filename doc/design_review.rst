@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan and tried to break it with worked cases. A second
+reading of the plan added C1 to C3. Each case below is kept with the fix that
+the design carries and the bench or run that shows it. Where the run is not
+built yet, the row says which part will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A standard-threshold PMOS mirror needs about 1.27 V of Vsg at 10 uA in
+       the slow cold corner. Under it the x-driver gate sits level with the
+       pair's tail, so the input pairs drop into triode and x stops tracking y.
+     - Blocks fo, q, thd, wake and offset
+     - Low-threshold PMOS mirrors, drivers and bias devices on a gated rail,
+       behind a standard-threshold header in every block.
+     - ddcc_loop prints the least Vds - Vdsat of pair and mirror devices with
+       y at VCM plus and minus 0.1 V, at every corner.
+   * - R2
+     - At ff_hot the resistor and capacitor corners alone put the ideal fo at
+       2.01 to 2.03 MHz, above the 1.99 MHz limit, and follower lag and finite
+       Rz raise it further.
+     - Blocks fo at ff_hot
+     - Typical fo is pulled down to 1.50 to 1.53 MHz by the compensation
+       capacitor at each x node, whose current is copied into z, so the
+       pull-down tracks the MIM corner.
+     - ac at ss_cold and ff_hot. The crossing corners are run once outside CI.
+   * - R3
+     - In power-down the x nodes sit at VCM through the resistors while the
+       driver gates float. A 1 mV follower offset left on would source 0.2 uA
+       into VCM from one conveyor.
+     - Blocks idd_pd
+     - Headers cut every path from VDD, driver gates and mirror nodes are
+       clamped to the rail, off devices are standard threshold with L of
+       0.5 um or more, and every device has junction areas.
+     - supply at ff_hot, from a transient that starts in power-down, printing
+       the drift of the current over its last microsecond.
+   * - R4
+     - Drivers large enough for 0.25 uA of x-to-z current mismatch load the
+       first stage with 1.2 to 2.4 pF and drop the follower below 50 MHz.
+       Smaller drivers give 9 mV of LP offset sigma.
+     - Risks lp_offset and ddcc_pm
+     - Budget 1.5 mV of y-to-x offset sigma and 0.3 uA of current mismatch
+       sigma, about 6 mV at LP in all.
+     - offset with 30 samples, ddcc_loop at ss_cold.
+   * - R5
+     - DDCC1's pairs carry about 146 mV peak at fo in the slow corner, where
+       the constant-gm bias halves their current. A pair at W/L of 5 keeps a
+       third of its gain there.
+     - Risks thd at ss_cold
+     - Each pair keeps 0.7 of its gain at 150 mV differential at ss_cold, and
+       the class-A stages carry three times the peak signal current.
+     - thd at every corner, and ddcc_loop prints the gain ratio.
+   * - R6
+     - A model with static tracking errors and only the node D pole misses the
+       transistors by 3.4 to 7.2% at ff_hot, and its Routh-Hurwitz test can
+       never fail.
+     - Risks model_fo
+     - The model carries each conveyor's complex transfers and Cx at the same
+       corner and tests the full denominator.
+     - The model bench (not built yet, listed as pending).
+   * - R7
+     - The class-A output devices inject about 4 pA per root Hz at each z node,
+       110 to 136 uVrms at BP before flicker noise.
+     - Risks bp_noise (stretch)
+     - Noise is budgeted as z-output current noise, and the output devices
+       have long L.
+     - The model bench (not built yet, listed as pending).
+   * - R8
+     - A one-period averaging window lags the bias current by 0.3 us, while
+       every IREF-limited delay is 2.3 to 3.4 times shorter at ff_hot, so the
+       margin could be -52 to +59 ns there.
+     - Risks ready_after_bias at ff_hot
+     - The bias current is the supply current of a tone-off run smoothed over
+       20 ns. READY is blanked by a poly and MIM delay that spreads far less
+       than IREF over corners.
+     - wake at every corner.
+   * - R9
+     - After a 31 ns PD pulse the replica keeps most of its gate voltage while
+       the check current is zero, so READY would rise within 60 ns with the
+       core off.
+     - Breaks READY
+     - bias_ref drives RUN. ready_det holds its decision node at not-ready
+       until RUN and a blanking delay, and its replica and decision nodes, the
+       blanking capacitor and the replica gate in bias_dist are clamped
+       directly in power-down.
+     - wake, second run, with 50 ns PD pulses before and after READY.
+   * - R10
+     - The synchroniser keeps a stale 1 for a cycle after pd rises, so a
+       one-cycle sleep shows ready at once and defeats the fail counter.
+     - Risks the logic bench
+     - Both flops are held clear while pd is high, ready is the second flop
+       and not pd, fail counts from pd falling, and pd stays high at least 16
+       cycles.
+     - The wake_ctrl bench (not built yet, listed as pending).
+   * - C1
+     - The margin took the last time before READY's rise that the bias
+       current lay outside 5%, which is never after the rise, so an early
+       READY always gave zero or more and could not fail the row.
+     - Breaks ready_after_bias
+     - The last time outside 5% is taken over the whole interval up to the
+       next PD rise or the end of the run, after READY included, so an early
+       READY gives a negative margin.
+     - wake at every corner. The measurement's own tests include an early
+       READY that must give a negative margin.
+   * - C2
+     - A release that no READY rise follows gave no margin, so a READY that
+       stays high through a PD pulse, or never returns after the third
+       release, passed the wake bench.
+     - Breaks wake_ready and ready_after_bias
+     - Only the deliberately aborted release is exempt. READY must be low at
+       every release and rise after every other one, and every delay counts
+       in ready_us. A run that breaks this gives no figure, so the row fails.
+     - wake at every corner, and the measurement tests for a READY stuck high
+       and a missing second READY.
+   * - C3
+     - A 50 fF output load is several times smaller than the next stage's y
+       input. With the real input on BP, Q falls by about 2% and the follower
+       margin is measured too lightly loaded.
+     - Risks q and ddcc_pm
+     - Every output in every bench drives the y input of a biased conveyor of
+       the same design plus 30 fF of wire, and ddcc_loop loads x the same way.
+     - ac, thd, wake, supply, offset and ddcc_loop.

@@ -1,0 +1,244 @@
+"""Measurements on what the benches write with ngspice's wrdata."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or table that can't give the figure asked for."""
+
+
+# READING
+
+def read_table(path, names=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to array. Every line must hold one finite
+    number a column, and the first column (the scale) must rise strictly.
+    """
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the scale column does not rise")
+    table = {name: data[:, column] for column, name in enumerate(header)}
+    for name in names or ():
+        if name not in table:
+            raise MeasureError(f"{path}: no column {name}")
+    return table
+
+
+# AC RESPONSE
+
+def _interp_log(freq, value, at):
+    if at < freq[0] or at > freq[-1]:
+        raise MeasureError(f"{at:.4g} Hz lies outside the sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    return float(np.interp(math.log(at), np.log(freq), value))
+
+
+def _crossing(x, y, level, start, step):
+    """First crossing of level by y, walking from index start by step, in log x."""
+    index = start
+    while 0 <= index + step < len(y):
+        a, b = y[index], y[index + step]
+        if (a - level) * (b - level) <= 0 and a != b:
+            fraction = (level - a) / (b - a)
+            lx = math.log(x[index]) + fraction * (math.log(x[index + step]) - math.log(x[index]))
+            return math.exp(lx)
+        index += step
+    raise MeasureError(f"the response never crosses {level:.4g} on that side of the peak")
+
+
+def bandpass(freq, magnitude):
+    """Centre frequency, peak gain and Q of a bandpass magnitude response.
+
+    The centre is the peak, refined by a parabola in log frequency and dB,
+    and Q is the centre over the bandwidth between the -3 dB points.
+    """
+    freq = np.asarray(freq, float)
+    magnitude = np.asarray(magnitude, float)
+    if freq.size < 5 or freq.size != magnitude.size:
+        raise MeasureError("a bandpass response needs at least five points")
+    db = 20 * np.log10(np.maximum(magnitude, 1e-30))
+    peak = int(np.argmax(db))
+    if peak == 0 or peak == len(db) - 1:
+        raise MeasureError("the bandpass peak lies at the edge of the sweep")
+    lx = np.log(freq[peak - 1:peak + 2])
+    curve = np.polyfit(lx - lx[1], db[peak - 1:peak + 2], 2)
+    offset = -curve[1] / (2 * curve[0]) if curve[0] < 0 else 0.0
+    centre = math.exp(lx[1] + offset)
+    peak_db = float(np.polyval(curve, offset))
+    low = _crossing(freq, db, peak_db - 3.0103, peak, -1)
+    high = _crossing(freq, db, peak_db - 3.0103, peak, 1)
+    return centre, peak_db, centre / (high - low)
+
+
+def gain_db(freq, magnitude, at):
+    """Gain in dB at one frequency, interpolated in log frequency."""
+    db = 20 * np.log10(np.maximum(np.asarray(magnitude, float), 1e-30))
+    return _interp_log(np.asarray(freq, float), db, at)
+
+
+# SAMPLING
+
+def resample(time, value, start, stop, count):
+    """Values at count evenly spaced points from start (stop excluded)."""
+    time = np.asarray(time, float)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the waveform covers {time[0]:.4g} to {time[-1]:.4g} s, "
+                           f"not {start:.4g} to {stop:.4g} s")
+    grid = start + (stop - start) * np.arange(count) / count
+    return grid, np.interp(grid, time, np.asarray(value, float))
+
+
+# DISTORTION
+
+def thd_percent(time, value, frequency, periods, harmonics=9, per_period=128):
+    """THD of the last whole periods of a tone, harmonics 2 up to harmonics."""
+    period = 1.0 / frequency
+    stop = float(time[-1])
+    start = stop - periods * period
+    if periods < 1 or start < time[0]:
+        raise MeasureError("the waveform is shorter than the periods asked for")
+    _, samples = resample(time, value, start, stop, periods * per_period)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    bins = [periods * order for order in range(2, harmonics + 1) if periods * order < len(spectrum)]
+    return 100.0 * math.sqrt(sum(spectrum[b] ** 2 for b in bins)) / fundamental
+
+
+# SETTLING
+
+def envelope(time, value, period, step):
+    """Peak-to-peak over a one-period window centred on each point of a grid."""
+    time = np.asarray(time, float)
+    first, last = time[0] + period / 2, time[-1] - period / 2
+    if last <= first:
+        raise MeasureError("the waveform is shorter than one period")
+    per_period = max(16, int(round(period / step)))
+    grid, samples = resample(time, value, time[0], time[-1], int((time[-1] - time[0]) / period * per_period))
+    half = per_period // 2
+    centres, spans = [], []
+    for index in range(half, len(samples) - half):
+        window = samples[index - half:index + half + 1]
+        centres.append(grid[index])
+        spans.append(window.max() - window.min())
+    return np.array(centres), np.array(spans)
+
+
+def last_outside(time, value, final, band, start=None, stop=None):
+    """Last time in [start, stop] at which value lies more than band * |final| from final."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    keep = (time >= start) & (time <= stop)
+    if not np.any(keep):
+        raise MeasureError("no samples in the interval")
+    outside = np.abs(value[keep] - final) > band * abs(final)
+    if not np.any(outside):
+        return start
+    return float(time[keep][np.nonzero(outside)[0][-1]])
+
+
+def settle_time(time, value, release, band, final_window):
+    """Delay from release until value last lies outside band of its final value.
+
+    The final value is the mean over the last final_window seconds.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time[-1] - final_window <= release:
+        raise MeasureError("the final window reaches back past the release")
+    tail = time >= time[-1] - final_window
+    final = float(value[tail].mean())
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    return last_outside(time, value, final, band, release) - release, final
+
+
+def smooth(time, value, width, step=1e-9):
+    """Running mean over width, on an even grid of step."""
+    count = int((time[-1] - time[0]) / step)
+    grid, samples = resample(time, value, time[0], time[0] + count * step, count)
+    points = max(1, int(round(width / step)))
+    kernel = np.ones(points) / points
+    return grid, np.convolve(samples, kernel, mode="same")
+
+
+# READY TIMING
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    a, b = value[index], value[index + 1]
+    return time[index] + (level - a) / (b - a) * (time[index + 1] - time[index])
+
+
+def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, aborted=()):
+    """READY delays and margins against the bias current, one entry a release.
+
+    A release is PD falling through vdd/2. Its interval runs to the next PD
+    rise or the end of the run. READY must be low at every release and must
+    rise in every interval but those listed in aborted (indices of releases).
+    The margin is the first READY rise less the last time in the whole
+    interval, READY's rise included, that the bias current lies outside band
+    of its final value, so an early READY gives a negative margin.
+    Returns a list of dicts (release, end, delay or None, margin or None).
+    """
+    time = np.asarray(time, float)
+    pd = np.asarray(pd, float)
+    ready = np.asarray(ready, float)
+    bias = np.asarray(bias, float)
+    half = vdd / 2
+    releases = crossings(time, pd, half, rising=False)
+    rises = crossings(time, pd, half, rising=True)
+    if len(releases) == 0:
+        raise MeasureError("PD is never released")
+    if pd[0] < half:
+        raise MeasureError("the run must start in power-down")
+    tail = time >= time[-1] - final_window
+    if np.any(pd[tail] > half):
+        raise MeasureError("PD is high in the final window")
+    final = float(bias[tail].mean())
+    ready_rises = crossings(time, ready, half, rising=True)
+    results = []
+    for number, release in enumerate(releases):
+        later = rises[rises > release]
+        end = float(later[0]) if len(later) else float(time[-1])
+        if np.interp(release, time, ready) > half:
+            raise MeasureError(f"READY is high at release {number} ({release * 1e6:.3f} us)")
+        inside = ready_rises[(ready_rises > release) & (ready_rises < end)]
+        entry = {"release": float(release), "end": end, "delay": None, "margin": None}
+        if len(inside):
+            first = float(inside[0])
+            entry["delay"] = first - release
+            entry["margin"] = first - last_outside(time, bias, final, band, release, end)
+        elif number not in aborted:
+            raise MeasureError(f"no READY rise after release {number} ({release * 1e6:.3f} us)")
+        results.append(entry)
+    if len(crossings(time, ready, half, rising=True)) > sum(r["delay"] is not None for r in results):
+        raise MeasureError("READY rises with no release before it")
+    return results

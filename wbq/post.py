@@ -1,0 +1,126 @@
+"""Figures from what a bench deck wrote; run by signoff after each deck run.
+
+    python3 -m wbq.post BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Figures are printed as `name = value`. A
+waveform that can't give a figure stops the script with a non-zero exit.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from wbq import measure
+
+TONE_HZ = 1.59e6
+FINAL_WINDOW = 2e-6
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def ac(folder):
+    table = measure.read_table(os.path.join(folder, "ac.dat"),
+                               ["frequency", "mag(v(bp))", "mag(v(lp))", "mag(v(hp))"])
+    freq = table["frequency"]
+    centre, peak_db, quality = measure.bandpass(freq, table["mag(v(bp))"])
+    say("fo_mhz", centre / 1e6)
+    say("q", quality)
+    say("bp_peak_db", peak_db)
+    say("lp_pass_db", measure.gain_db(freq, table["mag(v(lp))"], centre / 10))
+    say("lp_stop_db", measure.gain_db(freq, table["mag(v(lp))"], centre * 10))
+    say("hp_pass_db", measure.gain_db(freq, table["mag(v(hp))"], centre * 10))
+    say("hp_stop_db", measure.gain_db(freq, table["mag(v(hp))"], centre / 10))
+
+
+def thd(folder):
+    table = measure.read_table(os.path.join(folder, "thd.dat"), ["time", "v(bp)"])
+    say("bp_thd_pct", measure.thd_percent(table["time"], table["v(bp)"], TONE_HZ, periods=8))
+
+
+def wake(folder, vdd):
+    # Tone on: envelope settling of BP.
+    first = measure.read_table(os.path.join(folder, "wake1.dat"), ["time", "v(bp)", "v(pd)", "v(ready)"])
+    time = first["time"]
+    releases = measure.crossings(time, first["v(pd)"], vdd / 2, rising=False)
+    if len(releases) == 0:
+        raise measure.MeasureError("wake1: PD is never released")
+    release = releases[0]
+    centres, spans = measure.envelope(time, first["v(bp)"], 1 / TONE_HZ, 2e-9)
+    settle, final = measure.settle_time(centres, spans, release, 0.02, FINAL_WINDOW)
+    ready_first = measure.crossings(time, first["v(ready)"], vdd / 2, rising=True)
+    ready_first = ready_first[ready_first > release]
+    if len(ready_first) == 0:
+        raise measure.MeasureError("wake1: no READY rise")
+    delays = [ready_first[0] - release]
+    say("bp_settle_us", settle * 1e6)
+    say("bp_final_mvpp", final * 1e3)
+
+    # Tone off: READY against the bias current, over every release.
+    second = measure.read_table(os.path.join(folder, "wake2.dat"), ["time", "v(pd)", "v(ready)", "i(vsup)"])
+    grid, current = measure.smooth(second["time"], -second["i(vsup)"], 20e-9)
+    pd = np.interp(grid, second["time"], second["v(pd)"])
+    ready = np.interp(grid, second["time"], second["v(ready)"])
+    results = measure.ready_timing(grid, pd, ready, current, vdd, band=0.05,
+                                   final_window=FINAL_WINDOW, aborted=(0,))
+    margins = [entry["margin"] for entry in results if entry["margin"] is not None]
+    delays += [entry["delay"] for entry in results if entry["delay"] is not None]
+    for number, entry in enumerate(results):
+        if entry["delay"] is not None:
+            say(f"release{number}_ready_us", entry["delay"] * 1e6)
+            say(f"release{number}_margin_us", entry["margin"] * 1e6)
+    ready_us = max(delays) * 1e6
+    say("ready_us", ready_us)
+    say("ready_margin_us", min(margins) * 1e6)
+    say("wake_us", max(ready_us, settle * 1e6))
+
+
+def supply(folder):
+    table = measure.read_table(os.path.join(folder, "supply.dat"), ["time", "i(vsup)", "v(pd)"])
+    time, current = table["time"], -table["i(vsup)"]
+    release = float(os.environ.get("WBQ_RELEASE", "4e-6"))
+
+    def mean(start, stop):
+        grid, samples = measure.resample(time, current, start, stop, 1000)
+        return float(samples.mean())
+
+    say("idd_pd_na", mean(release - 1e-6, release) * 1e9)
+    say("idd_pd_drift_na", (mean(release - 0.2e-6, release) - mean(release - 1e-6, release - 0.8e-6)) * 1e9)
+    say("idd_active_ma", mean(time[-1] - 1e-6, time[-1]) * 1e3)
+
+
+def offset(folder):
+    table = measure.read_table(os.path.join(folder, "offset.dat"), ["time", "v(lp)", "v(vcm)"])
+    time = table["time"]
+    grid, difference = measure.resample(time, table["v(lp)"] - table["v(vcm)"], time[-1] - 1e-6, time[-1], 1000)
+    value = float(difference.mean())
+    say("lp_offset_signed_mv", value * 1e3)
+    say("lp_offset_mv", abs(value) * 1e3)
+
+
+BENCHES = {"ac": ac, "thd": thd, "supply": supply, "offset": offset}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in list(BENCHES) + ["wake"]:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        if argv[1] == "wake":
+            wake(folder, float(os.environ["SIGNOFF_VDD"]))
+        else:
+            BENCHES[argv[1]](folder)
+    except (measure.MeasureError, OSError, KeyError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
