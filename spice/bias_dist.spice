@@ -1,3 +1,89 @@
 .subckt bias_dist VDD VSS PD IREF PDB VBN VBNC VBP VBPC IRPL
-R1 VDD VSS 1meg
-.ends
+
+* HEADER
+XMH VDDG PDI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32  ; carries the boost too
+
+* PD BUFFER
+XMPD1 PDX PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMND1 PDX PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD2 PDI PDX VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND2 PDI PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD3 PDB PDI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  ; 0.15 pF load
+XMND3 PDB PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* REFERENCE INPUT
+XMPI IREF IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VBN LINE
+XMPN VBN IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VBNC LINE
+XMPC VBNC IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNCT VBNC VBNC NCS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; cascode replica
+XMNCB NCS VBNC VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets sink Vds
+
+* VBP LINE
+XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPP VBP VBP VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VBPC LINE
+XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPQT VBPC VBPC PQS VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode replica
+XMPQB PQS VBPC VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; sets source Vsd
+
+* BOOST WINDOW
+* CAPN is emptied at once in PD, so a short PD pulse still gives a full window.
+XRW PDB CAPN VSS sky130_fd_pr__res_high_po W=0.35 L=300
+XCW CAPN VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XMDW CAPN PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPW1 NORM PDI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPW2 BSTX CAPN NORM VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNW1 BSTX PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNW2 BSTX CAPN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPW3 BSTB BSTX VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNW3 BSTB BSTX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPW4 BST BSTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNW4 BST BSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BOOST COPIES
+* Each line gets NB more copies of both its feed and its diode, so the
+* boosted line already sits at its final voltage and the window can end
+* without a step. The switches sit in the sources, where their gate
+* drive is full and their charge does not land on the line.
+XMPNB VBN IREF SPN VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMSPN SPN BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMNNB VBN VBN SNN VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMSNN SNN BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+XMPCB VBNC IREF SPC VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMSPC SPC BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMNCTB VBNC VBNC NCSB VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMNCBB NCSB VBNC SNC VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XMSNC SNC BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+XMNPB VBP VBN SNP VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMSNP SNP BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMPPB VBP VBP SPP VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMSPP SPP BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+XMNQB VBPC VBN SNQ VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMSNQ SNQ BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMPQTB VBPC VBPC PQSB VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMPQBB PQSB VBPC SPQ VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMSPQ SPQ BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* REPLICA SINK
+XRR VBN RG VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XCR RG VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* POWER-DOWN CLAMPS
+XMKI IREF PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN VBN PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKNC VBNC PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKPC VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKR RG PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias_dist

@@ -1,0 +1,197 @@
+* ddcc follower loop and port figures
+.include $ROOT/benches/fixture.spice
+
+* SUPPLY, VCM AND BIAS
+vsup vdd 0 {vdd}
+vload vddl 0 {vdd}
+vref vcm 0 {vcm}
+vpd pd 0 0
+xref vdd 0 pd iref ichk run bias_ref
+xdist vdd 0 pd iref pdb vbn vbnc vbp vbpc irpl bias_dist
+* the detector's diodes, which the reference and the replica pull from
+XMCK ichk ichk vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRP irpl irpl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* FOLLOWERS UNDER THE FILTER'S LOADS
+* y3 drives; y1 and y2 sit at VCM. Each x carries its resistor and the next
+* stage. z1 and z2 carry the integrating capacitors, z3 the resistor R1. The
+* 1 H coils give z a DC return and are open at the loop's frequencies.
+vy11 y11 0 {vcm}
+vy21 y21 0 {vcm}
+vy31 y31 0 dc {vcm} ac 1
+xd1 vdd 0 pd pdb y11 y21 y31 x1 z1 vcm vbn vbnc vbp vbpc ddcc
+XR2 x1 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
+XC1 z1 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+l1 z1 vcm 1
+
+vy32 y32 0 dc {vcm} ac 0
+xd2 vdd 0 pd pdb vcm vcm y32 x2 z2 vcm vbn vbnc vbp vbpc ddcc
+XR3 x2 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
+XC2 z2 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+l2 z2 vcm 1
+
+vy33 y33 0 dc {vcm} ac 0
+xd3 vdd 0 pd pdb vcm vcm y33 x3 z3 vcm vbn vbnc vbp vbpc ddcc
+XR4 x3 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
+XR1 z3 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
+
+xnext vddl 0 vcm x1 x2 x3 vcm next_stage
+
+* PORT FIGURES
+* x and z each return to VCM through a 0 V source, so their currents can be read.
+vddc vddc 0 {vdd}
+vcy1 cy1 0 dc {vcm} ac 0
+vcy3 cy3 0 dc {vcm} ac 0
+xc vddc 0 pd pdb cy1 vcm cy3 cx cz vcm vbn vbnc vbp vbpc ddcc
+XRL cx cxl 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
+vcx cxl vcm 0
+vcz cz czs 0
+vczs czs 0 dc {vcm} ac 0
+icx 0 cx dc 0 ac 0
+
+.control
+set num_threads=1
+* Figures that outlive a plot are kept as shell variables.
+op
+let common = v(vcm)
+let high = common + 0.075
+let low = common - 0.075
+let up = common + 0.1
+let down = common - 0.1
+set centre = "$&common"
+set high = "$&high"
+set low = "$&low"
+set up = "$&up"
+set down = "$&down"
+
+* follower loops, one instance at a time
+set pm = 1000
+set ugf = 1e12
+foreach n 1 2 3
+  alter vy31 acmag = 0
+  alter vy32 acmag = 0
+  alter vy33 acmag = 0
+  alter vy3$n acmag = 1
+  ac dec 40 100k 3g
+  let h = v(x$n)/v(y3$n)
+  let t = h/(1-h)
+  let tmag = mag(t)
+  let tph = 180*ph(t)/pi
+  meas ac f_unity when tmag=1 fall=1
+  if f_unity > 0
+    meas ac ph_unity find tph at=f_unity
+    let margin = 180 + ph_unity
+    if margin > 180
+      let margin = margin - 360
+    end
+    echo "pm$n = $&margin at $&f_unity Hz"
+    if margin < $pm
+      set pm = "$&margin"
+    end
+    if f_unity < $ugf
+      set ugf = "$&f_unity"
+    end
+  else
+    echo "loop $n: no unity-gain crossing"
+    set pm = -999
+  end
+end
+echo "pm_deg = $pm"
+let ugf_mhz = $ugf/1e6
+echo "ugf_mhz = $&ugf_mhz"
+
+* incremental gain at 150 mV differential, as the loop gain at 5 MHz
+* y1 up and y2 and y3 down by 75 mV: both pairs at 150 mV, common mode at VCM
+alter vy31 acmag = 1
+alter vy32 acmag = 0
+alter vy33 acmag = 0
+ac lin 1 5meg 5meg
+let t0 = mag(v(x1)/v(y31)/(1-v(x1)/v(y31)))
+set t0 = "$&t0"
+alter vy11 dc = $high
+alter vy21 dc = $low
+alter vy31 dc = $low
+ac lin 1 5meg 5meg
+let t150 = mag(v(x1)/v(y31)/(1-v(x1)/v(y31)))
+let ratio = t150/$t0
+echo "gain150_ratio = $&ratio"
+alter vy11 dc = $centre
+alter vy21 dc = $centre
+alter vy31 dc = $centre
+alter vy31 acmag = 0
+
+* headroom of pair and mirror, y3 at VCM plus and minus 0.1 V
+set worst = 10
+foreach level $up $down
+  alter vy31 dc = $level
+  op
+  let margin = vector(6)
+  let margin[0] = @m.xd1.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = @m.xd1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd1.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[2] = @m.xd1.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd1.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[3] = @m.xd1.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd1.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[4] = abs(@m.xd1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xd1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[5] = abs(@m.xd1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xd1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  print margin
+  let least = vecmin(margin)
+  if least < $worst
+    set worst = "$&least"
+  end
+end
+alter vy31 dc = $centre
+let vds_margin_mv = 1000*$worst
+echo "vds_margin_mv = $&vds_margin_mv"
+
+* supply current of one conveyor
+op
+let idd_ua = -1e6*i(vddc)
+echo "idd_ua = $&idd_ua"
+
+* y to x and x to z at 1.59 MHz
+alter vcy3 acmag = 1
+ac lin 1 1.59meg 1.59meg
+let w = 2*pi*1.59e6
+let alpha = v(cx)/v(cy3)
+let ix = i(vcx)
+let iz = i(vcz)
+let beta = iz/ix
+let alpha_mag = mag(alpha)
+let alpha_deg = 180*ph(alpha)/pi
+let beta_mag = mag(beta)
+let beta_deg = 180*ph(beta)/pi
+let cx_ff = 1e15*imag((iz - ix)/v(cx))/w
+echo "alpha_mag = $&alpha_mag"
+echo "alpha_deg = $&alpha_deg"
+echo "beta_mag = $&beta_mag"
+echo "beta_deg = $&beta_deg"
+echo "cx_ff = $&cx_ff"
+alter vcy3 acmag = 0
+
+* x output resistance
+alter icx acmag = 1
+ac lin 1 1.59meg 1.59meg
+let w = 2*pi*1.59e6
+let zx = 1/(1/v(cx) - i(vcx)/v(cx))
+let rx_ohm = real(zx)
+echo "rx_ohm = $&rx_ohm"
+alter icx acmag = 0
+
+* z output
+alter vczs acmag = 1
+ac lin 1 1.59meg 1.59meg
+let w = 2*pi*1.59e6
+let yz = -i(vczs)
+let rz_kohm = 1e-3/real(yz)
+let cz_ff = 1e15*imag(yz)/w
+echo "rz_kohm = $&rz_kohm"
+echo "cz_ff = $&cz_ff"
+alter vczs acmag = 0
+
+* y input
+alter vcy1 acmag = 1
+ac lin 1 1.59meg 1.59meg
+let w = 2*pi*1.59e6
+let cy_ff = 1e15*imag(-i(vcy1))/w
+echo "cy_ff = $&cy_ff"
+.endc
+.end
