@@ -1,4 +1,4 @@
-.subckt biquad VDD VSS PD PDB VCM VIN1 VIN2 VIN3 HP BP BPN LP VBN VBNC VBP VBPC r1=10k
+.subckt biquad VDD VSS PD PDB VCM VIN1 VIN2 VIN3 HP BP BPN LP VBN VBNC VBP VBPC r1=10k r23=10k
 
 * CONVEYORS
 * x1 = VIN1 - LP + D into R2, copied into C1 at A
@@ -11,8 +11,8 @@ xc3 VDD VSS PD PDB VIN2 A VCM BPN D VCM VBN VBNC VBP VBPC ddcc
 * RESISTORS
 * W = 1.41 um gives 230 Ohm per um plus 278 Ohm of heads at tt, so 42.2 um is 10 kOhm.
 XR1 D VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r1-278)/230.3}
-XR2 HP VCM VSS sky130_fd_pr__res_high_po W=1.41 L=42.2
-XR3 BP VCM VSS sky130_fd_pr__res_high_po W=1.41 L=42.2
+XR2 HP VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r23-278)/230.3}
+XR3 BP VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r23-278)/230.3}
 XR4 BPN VCM VSS sky130_fd_pr__res_high_po W=1.41 L=42.2
 
 * INTEGRATING CAPACITORS
