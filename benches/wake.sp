@@ -17,9 +17,9 @@ rin3 cm vin3 50
 * PD: one release with the tone on; with it off, a release aborted by a 50 ns
 * pulse, a release that must reach READY, and one more after a 50 ns pulse
 bpd pdsrc 0 v = {tone} > 0.5 ?
-+ pwl(time, 0, {vdd}, 0.5u, {vdd}, 0.501u, 0) :
++ pwl(time, 0, {vdd}, 0.5u, {vdd}, 0.501u, 0, 20u, 0) :
 + pwl(time, 0, {vdd}, 0.5u, {vdd}, 0.501u, 0, 0.95u, 0, 0.951u, {vdd}, 1.0u, {vdd}, 1.001u, 0,
-+     5.0u, 0, 5.001u, {vdd}, 5.05u, {vdd}, 5.051u, 0)
++     5.0u, 0, 5.001u, {vdd}, 5.05u, {vdd}, 5.051u, 0, 20u, 0)
 rpd pdsrc pd 1k
 
 xdut vdd 0 pd vcm vin1 vin2 vin3 hp bp bpn lp ready wakebiquad

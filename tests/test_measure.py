@@ -150,6 +150,20 @@ def test_worst_margin_in_both_orders():
     assert margins[0] == pytest.approx(0.35e-6, abs=2e-9)
 
 
+def test_guard_keeps_smoothed_pd_edge_out_of_the_margin():
+    # the smoothed bias falls 10 ns ahead of each PD rise; the guard stops the search there
+    edges = [(1e-6, 4e-6), (4.05e-6, 20e-6)]
+    ready_edges = [(2.5e-6, 4e-6), (5.55e-6, 20e-6)]
+    time, pd, ready, bias = wake_run(edges, ready_edges, 1e-6)
+    grid, smoothed = measure.smooth(time, bias, 20e-9)
+    pd = np.interp(grid, time, pd)
+    ready = np.interp(grid, time, ready)
+    results = measure.ready_timing(grid, pd, ready, smoothed, 1.8, guard=20e-9)
+    assert [entry["margin"] for entry in results] == pytest.approx([0.55e-6, 0.55e-6], abs=15e-9)
+    unguarded = measure.ready_timing(grid, pd, ready, smoothed, 1.8)
+    assert min(entry["margin"] for entry in unguarded) < 0
+
+
 def test_ready_stuck_high_through_pd_pulse_fails():
     edges = [(1e-6, 4e-6), (4.05e-6, 20e-6)]
     time, pd, ready, bias = wake_run(edges, [(2.5e-6, 20e-6)], 1e-6)

@@ -197,7 +197,7 @@ def crossings(time, value, level, rising):
     return time[index] + (level - a) / (b - a) * (time[index + 1] - time[index])
 
 
-def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, aborted=()):
+def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, aborted=(), guard=0.0):
     """READY delays and margins against the bias current, one entry a release.
 
     A release is PD falling through vdd/2. Its interval runs to the next PD
@@ -205,7 +205,9 @@ def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, abort
     rise in every interval but those listed in aborted (indices of releases).
     The margin is the first READY rise less the last time in the whole
     interval, READY's rise included, that the bias current lies outside band
-    of its final value, so an early READY gives a negative margin.
+    of its final value, so an early READY gives a negative margin. The
+    search for the bias stops guard seconds before the interval's end, so a
+    smoothed bias that already sees the next PD rise is not counted.
     Returns a list of dicts (release, end, delay or None, margin or None).
     """
     time = np.asarray(time, float)
@@ -235,7 +237,8 @@ def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, abort
         if len(inside):
             first = float(inside[0])
             entry["delay"] = first - release
-            entry["margin"] = first - last_outside(time, bias, final, band, release, end)
+            stop = max(first, end - guard)
+            entry["margin"] = first - last_outside(time, bias, final, band, release, stop)
         elif number not in aborted:
             raise MeasureError(f"no READY rise after release {number} ({release * 1e6:.3f} us)")
         results.append(entry)

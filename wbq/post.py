@@ -15,6 +15,7 @@ from wbq import measure
 
 TONE_HZ = 1.59e6
 FINAL_WINDOW = 2e-6
+SMOOTH = 20e-9
 
 
 def say(name, value):
@@ -60,11 +61,11 @@ def wake(folder, vdd):
 
     # Tone off: READY against the bias current, over every release.
     second = measure.read_table(os.path.join(folder, "wake2.dat"), ["time", "v(pd)", "v(ready)", "i(vsup)"])
-    grid, current = measure.smooth(second["time"], -second["i(vsup)"], 20e-9)
+    grid, current = measure.smooth(second["time"], -second["i(vsup)"], SMOOTH)
     pd = np.interp(grid, second["time"], second["v(pd)"])
     ready = np.interp(grid, second["time"], second["v(ready)"])
     results = measure.ready_timing(grid, pd, ready, current, vdd, band=0.05,
-                                   final_window=FINAL_WINDOW, aborted=(0,))
+                                   final_window=FINAL_WINDOW, aborted=(0,), guard=SMOOTH)
     margins = [entry["margin"] for entry in results if entry["margin"] is not None]
     delays += [entry["delay"] for entry in results if entry["delay"] is not None]
     for number, entry in enumerate(results):
