@@ -29,7 +29,7 @@ cvbpc vbpc 0 0.5p
 cpdb pdb 0 0.15p
 
 * UNIT SINK AND SOURCE
-XMS ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMK nd vbnc ns 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rnd vload nd 40k
 XMPS ps vbp vload vload sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -16,7 +16,7 @@ XMPI IREF IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16
 
 * VBN LINE
 XMPN VBN IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * VBNC LINE
 XMPC VBNC IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,11 +24,11 @@ XMNCT VBNC VBNC NCS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 p
 XMNCB NCS VBNC VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets sink Vds
 
 * VBP LINE
-XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPP VBP VBP VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBPC LINE
-XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPQT VBPC VBPC PQS VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode replica
 XMPQB PQS VBPC VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; sets source Vsd
 
@@ -53,7 +53,7 @@ XMNW4 BST BSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd
 * drive is full and their charge does not land on the line.
 XMPNB VBN IREF SPN VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMSPN SPN BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMNNB VBN VBN SNN VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMNNB VBN VBN SNN VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMSNN SNN BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 XMPCB VBNC IREF SPC VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
@@ -62,12 +62,12 @@ XMNCTB VBNC VBNC NCSB VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=2.32 as=2.32
 XMNCBB NCSB VBNC SNC VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XMSNC SNC BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-XMNPB VBP VBN SNP VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMNPB VBP VBN SNP VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMSNP SNP BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPPB VBP VBP SPP VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMSPP SPP BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-XMNQB VBPC VBN SNQ VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMNQB VBPC VBN SNQ VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMSNQ SNQ BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPQTB VBPC VBPC PQSB VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMPQBB PQSB VBPC SPQ VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
@@ -76,7 +76,7 @@ XMSPQ SPQ BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 
 * REPLICA SINK
 XRR VBN RG VSS sky130_fd_pr__res_high_po W=0.35 L=200
 XCR RG VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * POWER-DOWN CLAMPS
 XMKI IREF PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

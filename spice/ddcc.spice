@@ -13,8 +13,8 @@ XM3 out Y3 tail2 VSS sky130_fd_pr__nfet_01v8_lvt L=5 W=10 nf=2 ad=1.45 as=2.9 pd
 XM4 mir X tail2 VSS sky130_fd_pr__nfet_01v8_lvt L=5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * TAILS
-XMT1 tail1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  ; 4 units, 40 uA
-XMT2 tail2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMT1 tail1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  ; 4 units, 40 uA
+XMT2 tail2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * MIRROR LOAD
 * Same 12 um finger and density as the drivers (40 uA on 48 um, 50 uA on 60 um).
@@ -24,13 +24,13 @@ XMP2 out mir vddg VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=6.96 as=10.44
 * X STAGE
 XMDX dx out vddg VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74  ; 50 uA
 XMCX X VBPC dx VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XMSX sx VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74  ; 5 units
+XMSX sx VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  ; 5 units
 XMKX X VBNC sx VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * Z STAGE
 XMDZ dz out vddg VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
 XMCZ Z VBPC dz VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XMSZ sz VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMSZ sz VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 XMKZ Z VBNC sz VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * COMPENSATION

@@ -1,0 +1,14 @@
+Start-up pull-up outside the model bins
+=======================================
+
+The weak pull-up of the start-up node in bias_ref was a pfet_01v8 of W/L
+0.42/20. Run by hand without ng_nomodcheck, ngspice stopped on a fatal model
+check (Pclm negative) for that device, so the model would have been used
+outside the range that it was fitted for.
+
+Fix
+---
+
+The pull-up is now 0.42/8, which passes the check, is still far weaker than
+the device that pulls the node down once the core runs, and leaves RUN 10 to
+17 ns after release over the corners (startup bench).
