@@ -41,8 +41,8 @@ XRC out cc VSS sky130_fd_pr__res_high_po W=1.41 L=50.9  ; 12 kOhm
 XCC cc X sky130_fd_pr__cap_mim_m3_1 W=12 L=12  ; 0.29 pF
 
 * POWER-DOWN CLAMPS
-XMKO out PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKM mir PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKO out PDB vddg VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKM mir PDB vddg VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Z HOLD
 XMZN Z PD ZREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
