@@ -12,14 +12,15 @@ XMPD3 PDB PDI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=
 XMND3 PDB PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE INPUT
-XMPI IREF IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L = 4 um, because the VBN copy sits 0.3 to 0.6 V lower than the diode.
+XMPI IREF IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * VBN LINE
-XMPN VBN IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPN VBN IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * VBNC LINE
-XMPC VBNC IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC VBNC IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMNCT VBNC VBNC NCS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; cascode replica
 XMNCB NCS VBNC VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets sink Vds
 
@@ -51,12 +52,12 @@ XMNW4 BST BSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd
 * boosted line already sits at its final voltage and the window can end
 * without a step. The switches sit in the sources, where their gate
 * drive is full and their charge does not land on the line.
-XMPNB VBN IREF SPN VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMPNB VBN IREF SPN VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMSPN SPN BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMNNB VBN VBN SNN VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMSNN SNN BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-XMPCB VBNC IREF SPC VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMPCB VBNC IREF SPC VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMSPC SPC BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMNCTB VBNC VBNC NCSB VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XMNCBB NCSB VBNC SNC VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
@@ -74,9 +75,11 @@ XMPQBB PQSB VBPC SPQ VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=4.64 as=4.
 XMSPQ SPQ BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * REPLICA SINK
-XRR VBN RG VSS sky130_fd_pr__res_high_po W=0.35 L=200
+* Settled, IRPL sits 6 to 10% above ICHK over the corners, so READY's 0.97
+* threshold is crossed on the steep part of the RC rise and not on its tail.
+XRR VBN RG VSS sky130_fd_pr__res_high_po W=0.35 L=160
 XCR RG VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4.2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56  ; 5% over the unit
 
 * POWER-DOWN CLAMPS
 XMKI IREF PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

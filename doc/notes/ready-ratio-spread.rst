@@ -1,32 +1,36 @@
 READY ratio spread over corners
 ===============================
 
-READY compares the replica current IRPL with 0.97 of ICHK, so the two must
-agree closely at every corner once the bias has settled. An .op of bias_ref
-and bias_dist with the detector's diodes gives an IRPL/ICHK ratio of 0.995 at
-ss_cold, 1.058 at tt and 1.099 at ff_hot. This is open.
+READY compares the replica current IRPL with 0.97 of ICHK, so the settled
+ratio of the two must clear the threshold at every corner. An .op of bias_ref
+and bias_dist with the detector's diodes gave an IRPL/ICHK ratio of 0.995 at
+ss_cold, 1.058 at tt and 1.099 at ff_hot. At ss_cold READY then came on the
+slow tail of the replica, 2.41 us after release in the wake bench, close to
+the 2.5 us limit.
 
 Cause
 -----
 
-IRPL reaches VBN through the pfet_01v8_lvt mirror of IREF in bias_dist, whose
-output sits at VBN (about 0.72 V) while its input sits at its own Vsg, so the
-two devices see Vsd differing by 0.3 to 0.6 V, and the difference grows with
-the supply. The replica sink also sits at a higher Vds than the VBN diode.
-At ss_cold the 2.5% left above the threshold puts READY on the slow tail of
-the replica (2.41 us in the wake bench), and at ff_hot READY can cross while
-IRPL is still 12% short of its final value.
+IRPL reaches VBN through the pfet_01v8_lvt mirror of IREF in bias_dist. The
+mirror's output sits at VBN (about 0.72 V) while its input sits at its own
+Vsg, so the two devices saw Vsd differing by up to 0.6 V, more with a higher
+supply. The replica sink also sits higher than the VBN diode, by the
+detector's diode drop below VDD.
 
 Tried
 -----
 
 Cascoding the replica sink with VBNC, so that it sits like a conveyor sink,
-moved the ratios to 0.934, 0.995 and 1.037. That is the current that the
-conveyor sinks carry, but it leaves READY unable to rise at ss_cold, so it
-was not kept.
+moved the ratios to 0.934, 0.995 and 1.037, which leaves READY unable to rise
+at ss_cold. It was not kept.
 
-Planned fix
------------
+Fix
+---
 
-Match the Vsd of the IREF mirror (a cascode or a longer L on its output) and
-then trim the replica to about 1.02 of ICHK, checked with mismatch samples.
+The IREF mirror devices went to L = 4 um (same W/L), which brings the ratio to
+0.995 to 1.054. The replica sink is then made 5% wider than a unit, for a
+settled ratio of 1.056 to 1.105, and its RC was shortened from 200 to 160 um
+of poly. The wake bench gives READY at 0.92, 1.34 and 0.67 us after release
+at tt, ss_cold and ff_hot, with margins of 0.40, 0.58 and 0.34 us over the
+bias current. The residual spread comes from the replica's Vds, which follows
+the supply, and is what mismatch will be checked against.
