@@ -1,5 +1,3 @@
-"""Measurements on what the benches write with ngspice's wrdata."""
-
 import math
 
 import numpy as np

@@ -1,11 +1,3 @@
-"""Figures from what a bench deck wrote; run by signoff after each deck run.
-
-    python3 -m wbq.post BENCH [FOLDER]
-
-FOLDER defaults to $SIGNOFF_DIR. Figures are printed as `name = value`. A
-waveform that can't give a figure stops the script with a non-zero exit.
-"""
-
 import os
 import sys
 
@@ -15,6 +7,7 @@ from wbq import measure
 
 TONE_HZ = 1.59e6
 FINAL_WINDOW = 2e-6
+USAGE = "usage: python3 -m wbq.post BENCH [FOLDER], FOLDER defaulting to $SIGNOFF_DIR"
 SMOOTH = 20e-9
 
 
@@ -106,7 +99,7 @@ BENCHES = {"ac": ac, "thd": thd, "supply": supply, "offset": offset}
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in list(BENCHES) + ["wake"]:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
