@@ -40,7 +40,8 @@ built yet, the row says which part will carry it.
        into VCM from one conveyor.
      - Blocks idd_pd
      - Headers cut every path from VDD, driver gates and mirror nodes are
-       clamped to the rail, off devices are standard threshold with L of
+       clamped to the gated rail (a clamp to VDD fed the rail backwards
+       through the mirror), off devices are standard threshold with L of
        0.5 um or more, and every device has junction areas.
      - supply at ff_hot, from a transient that starts in power-down, printing
        the drift of the current over its last microsecond.
@@ -51,7 +52,9 @@ built yet, the row says which part will carry it.
      - Risks lp_offset and ddcc_pm
      - Budget 1.5 mV of y-to-x offset sigma and 0.3 uA of current mismatch
        sigma, about 6 mV at LP in all.
-     - offset with 30 samples, ddcc_loop at ss_cold.
+     - offset with 30 samples, ddcc_loop at ss_cold. The offset row is
+       still unmet (61 mV worst), because the pfet_01v8_lvt mismatch is
+       nearly twice the budget's figure, and stands in the pending list.
    * - R5
      - DDCC1's pairs carry about 146 mV peak at fo in the slow corner, where
        the constant-gm bias halves their current. A pair at W/L of 5 keeps a
@@ -111,7 +114,8 @@ built yet, the row says which part will carry it.
        next PD rise or the end of the run, after READY included, so an early
        READY gives a negative margin.
      - wake at every corner. The measurement's own tests include an early
-       READY that must give a negative margin.
+       READY that must give a negative margin, and a smoothed run in which
+       the search stops one smoothing width before each PD rise.
    * - C2
      - A release that no READY rise follows gave no margin, so a READY that
        stays high through a PD pulse, or never returns after the third
