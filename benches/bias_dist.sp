@@ -2,8 +2,8 @@
 .include $ROOT/spice/bias_dist.spice
 
 * Bench stand-in for the bias_ref sink, 0 to its value over 100 ns from release.
-* It is scaled to the worst ends of the reference's corner spread (0.5 at ss_cold, 1.9 at ff_hot).
-.param iscale = {vdd < 1.7 ? 0.5 : (vdd > 1.9 ? 1.9 : 1)}
+* It follows the reference's corner spread in the startup bench (7.3 uA at ss_cold, 13.5 uA at ff_hot).
+.param iscale = {vdd < 1.7 ? 0.73 : (vdd > 1.9 ? 1.35 : 1)}
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -101,7 +101,7 @@ let nsink_margin_mv = (v(ns)[last] - abs(vdsat_n[last])) * 1e3
 let psrc_margin_mv = (vsupply - v(ps)[last] - abs(vdsat_p[last])) * 1e3
 echo "nsink_margin_mv = $&nsink_margin_mv"
 echo "psrc_margin_mv = $&psrc_margin_mv"
-let irpl_ua = -i(virpl)[last] * 1e6
+let irpl_ua = i(virpl)[last] * 1e6
 echo "irpl_ua = $&irpl_ua"
 
 * asleep throughout
