@@ -1,0 +1,77 @@
+# wakebiquad
+
+wakebiquad is a duty-cycled channel-filter hard macro for the low-IF receive chain of a low-power radio on SKY130. It is a voltage-mode universal biquad of three DDCCs, four res_high_po resistors and two grounded cap_mim_m3_1 capacitors, set to fo = 1.59 MHz and Q = 1 with R = 10 kOhm and C = 10 pF. It runs from one 1.62 to 1.98 V supply over -40 to 85 C, sleeps with its bias off, and gives a settled bandpass output within 2.5 us of leaving power-down.
+
+Around the filter sit a beta-multiplier reference with a start-up branch, a cascode bias distribution with power-down clamps and a fast-charge window, and a current-comparator detector that raises READY once the bias has settled. While asleep the integrating capacitors are held at VCM, so the filter starts from rest. At release the bias lines are charged hard for about 200 ns, and READY follows a slow replica of the bias lines that is blanked until the reference core reports that it runs.
+
+```
+   PD --+----------------+------------------------------------------+
+        |                |                                          |
+   +----v-----+  IREF  +-v----------+  VBN VBNC      +--------------v---+
+   | bias_ref |------->| bias_dist  |--VBP VBPC----->|     biquad       |
+   | beta     |        | clamps,    |--PDB---------->| three ddcc,      |
+   | multiplier        | fast charge|                | R1 to R4, C1, C2 |
+   +--+----+--+        +-----+------+                +--+--+---+---+----+
+      |    |                 | IRPL                     |  |   |   |
+      |    | ICHK    +-------v---------------+         HP  BP BPN  LP
+      |    +-------->|       ready_det       |
+      |      RUN     | IRPL against 0.97 ICHK|   VIN1 VIN2 VIN3 VCM
+      +------------->| blanked until RUN     |   into biquad
+                     +-----------+-----------+
+                                 |
+                               READY        (PD also reaches ready_det)
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| PD | in | power-down, high to sleep |
+| VCM | in | signal ground, 1.0 V in the benches |
+| VIN1 | in | signal input |
+| VIN2, VIN3 | in | universal-mode inputs, held at VCM for the bandpass response |
+| HP, BP, BPN | out | x outputs (low impedance) |
+| LP | out | integrator node, drives gates only |
+| READY | out | high once the bias has settled, rail to rail |
+
+## Blocks
+
+One block a file, each a hand-written SPICE subcircuit in spice/. The leaf cells are bias_ref, bias_dist, ddcc and ready_det; biquad and wakebiquad are the parents. The reasons for the sizes are given beside the devices, and design failures met on the way, with cause and fix, are in doc/notes/. The design review table is doc/design_review.rst.
+
+## Results
+
+Figures from `signoff run signoff/wakebiquad.toml` on 2026-12-24, on the schematic (no layout is drawn yet). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| BP fo | 1.19 to 1.99 MHz | 1.510 | 1.238 | 1.902 |
+| BP Q | 0.85 to 1.2 | 0.953 | 0.946 | 0.957 |
+| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.24 | 0.16 | 0.69 |
+| BP peak gain | -1 to 1 dB | -0.89 | | |
+| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.19, -41.5 | | |
+| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.16, -49.8 | | |
+| PD release to READY | at most 2.5 us | 0.92 | 1.34 | 0.67 |
+| PD release to BP settled within 2% | at most 2.5 us | 0.89 | 0.97 | 0.86 |
+| READY after the bias is within 5% | at least 0 us | 0.40 | 0.58 | 0.34 |
+| Later of the two (stretch) | at most 1.5 us | 0.92 | 1.34 | 0.86 |
+| Active supply current | at most 1.6 mA | 0.61 | | |
+| Power-down supply current | at most 100 nA | | | 5.9 |
+| LP offset, 30 mismatch samples | at most 20 mV | 61.1 (unmet) | | |
+| DDCC follower phase margin | at least 45 deg | 60.2 | 62.2 | 55.3 |
+| Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
+
+The LP offset misses the specification's 20 mV by three times. The x-to-z current mismatch of the low-threshold PMOS drivers and mirror carries most of it, and doc/attempts/lp_offset.rst records the analysis and three attempts. The model, wake_ctrl, the layouts and the planted faults are not built yet. Every open item stands in signoff/pending, which CI prints.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed with the kit, besides ngspice, Python 3 with numpy and pytest, and make. Only a last line of SIGNOFF PASS is signed off. At present the run ends with SIGNOFF OPEN, since everything that fails is on the pending list.
+
+| Command | What it runs |
+|---|---|
+| `make sim` | the wake and ac benches at typical, printing their figures |
+| `make bench BENCH=thd CORNER=ss_cold` | one bench at one corner |
+| `make test` | the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `.ci/run` | installs what it uses, prints the pending list and runs `make test` |
+
+The benches are plain ngspice decks in benches/. Each feeds the macro through real source impedances and loads every output with the y input of a biased conveyor of the same design. Their figures are measured by wbq/post.py with the functions of wbq/measure.py, which tests/ checks against signals with known answers.
