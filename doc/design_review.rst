@@ -124,8 +124,9 @@ built yet, the row says which part will carry it.
      - Only the deliberately aborted release is exempt. READY must be low at
        every release and rise after every other one, and every delay counts
        in ready_us. A run that breaks this gives no figure, so the row fails.
-     - wake at every corner, and the measurement tests for a READY stuck high
-       and a missing second READY.
+     - wake at every corner, whose ready_faults figure (the project's row
+       ready_every_wake, at most 0) counts both failures, and the measurement
+       tests for a READY stuck high and a missing second READY.
    * - C3
      - A 50 fF output load is several times smaller than the next stage's y
        input. With the real input on BP, Q falls by about 2% and the follower

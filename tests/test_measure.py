@@ -178,6 +178,17 @@ def test_missing_ready_after_second_wake_fails():
         measure.ready_timing(time, pd, ready, bias, 1.8)
 
 
+def test_ready_faults_are_counted_before_failing():
+    # READY stuck high through the pulse, and no READY after the second release
+    edges = [(1e-6, 4e-6), (4.05e-6, 20e-6)]
+    time, pd, ready, bias = wake_run(edges, [(2.5e-6, 4.3e-6)], 1e-6)
+    faults = []
+    with pytest.raises(MeasureError):
+        measure.ready_timing(time, pd, ready, bias, 1.8, faults=faults)
+    assert len(faults) == 2
+    assert "high at release 1" in faults[0] and "no READY rise after release 1" in faults[1]
+
+
 def test_aborted_release_needs_no_ready():
     edges = [(1e-6, 1.5e-6), (1.55e-6, 20e-6)]
     time, pd, ready, bias = wake_run(edges, [(3.5e-6, 20e-6)], 1e-6)

@@ -195,7 +195,8 @@ def crossings(time, value, level, rising):
     return time[index] + (level - a) / (b - a) * (time[index + 1] - time[index])
 
 
-def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, aborted=(), guard=0.0):
+def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, aborted=(), guard=0.0,
+                 faults=None):
     """READY delays and margins against the bias current, one entry a release.
 
     A release is PD falling through vdd/2. Its interval runs to the next PD
@@ -206,6 +207,9 @@ def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, abort
     of its final value, so an early READY gives a negative margin. The
     search for the bias stops guard seconds before the interval's end, so a
     smoothed bias that already sees the next PD rise is not counted.
+    A READY that is high at a release, a missing READY rise and a READY rise
+    with no release before it raise MeasureError. If faults is a list, each
+    is described there first, so that the caller can print how many there were.
     Returns a list of dicts (release, end, delay or None, margin or None).
     """
     time = np.asarray(time, float)
@@ -225,11 +229,12 @@ def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, abort
     final = float(bias[tail].mean())
     ready_rises = crossings(time, ready, half, rising=True)
     results = []
+    problems = []
     for number, release in enumerate(releases):
         later = rises[rises > release]
         end = float(later[0]) if len(later) else float(time[-1])
         if np.interp(release, time, ready) > half:
-            raise MeasureError(f"READY is high at release {number} ({release * 1e6:.3f} us)")
+            problems.append(f"READY is high at release {number} ({release * 1e6:.3f} us)")
         inside = ready_rises[(ready_rises > release) & (ready_rises < end)]
         entry = {"release": float(release), "end": end, "delay": None, "margin": None}
         if len(inside):
@@ -238,8 +243,12 @@ def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, abort
             stop = max(first, end - guard)
             entry["margin"] = first - last_outside(time, bias, final, band, release, stop)
         elif number not in aborted:
-            raise MeasureError(f"no READY rise after release {number} ({release * 1e6:.3f} us)")
+            problems.append(f"no READY rise after release {number} ({release * 1e6:.3f} us)")
         results.append(entry)
-    if len(crossings(time, ready, half, rising=True)) > sum(r["delay"] is not None for r in results):
-        raise MeasureError("READY rises with no release before it")
+    if len(ready_rises) > sum(r["delay"] is not None for r in results):
+        problems.append("READY rises with no release before it")
+    if faults is not None:
+        faults.extend(problems)
+    if problems:
+        raise MeasureError("; ".join(problems))
     return results

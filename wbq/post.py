@@ -57,8 +57,16 @@ def wake(folder, vdd):
     grid, current = measure.smooth(second["time"], -second["i(vsup)"], SMOOTH)
     pd = np.interp(grid, second["time"], second["v(pd)"])
     ready = np.interp(grid, second["time"], second["v(ready)"])
-    results = measure.ready_timing(grid, pd, ready, current, vdd, band=0.05,
-                                   final_window=FINAL_WINDOW, aborted=(0,), guard=SMOOTH)
+    faults = []
+    try:
+        results = measure.ready_timing(grid, pd, ready, current, vdd, band=0.05,
+                                       final_window=FINAL_WINDOW, aborted=(0,), guard=SMOOTH,
+                                       faults=faults)
+    except measure.MeasureError:
+        if faults:
+            say("ready_faults", len(faults))
+        raise
+    say("ready_faults", 0)
     margins = [entry["margin"] for entry in results if entry["margin"] is not None]
     delays += [entry["delay"] for entry in results if entry["delay"] is not None]
     for number, entry in enumerate(results):
