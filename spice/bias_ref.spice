@@ -8,18 +8,19 @@ XMNI pdb PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 p
 * CORE
 XM1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 vp vn src VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=4 ad=0.87 as=1.16 pd=8.87 ps=11.16  ; K = 4
-XR1 src VSS VSS sky130_fd_pr__res_high_po W=0.35 L=19
+XR1 src VSS VSS sky130_fd_pr__res_high_po W=0.35 L=19  ; about 18 kOhm, 5 uA a branch at tt
 XM3 vn vp vddg VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM4 vp vp vddg VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * OUTPUT SINKS
-XMO1 IREF vn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1 IREF vn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2x the core, 10 uA
 XMO2 ICHK vn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * START-UP
-XMU nrun PD VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* nrun stays high until vn rises, so the kick ends and RUN rises together.
+XMU nrun PD VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; weak, well under what XMS sinks
 XMS nrun vn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK1 vp nrun kick VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK1 vp nrun kick VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls vp down until the core runs
 XMK2 kick pdb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PD CLAMPS
