@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and tried to break it with worked cases. A second
-reading of the plan added C1 to C3. Each case below is kept with the fix that
+reading of the plan added C1 to C3. K1 and K2 came from a review of the
+conveyor clamps, made by a reviewer who saw only the specification and the
+plan with the clamps drawn to the gated rail. Each case below is kept with the fix that
 the design carries and the bench or run that shows it. Where the run is not
 built yet, the row says which part will carry it.
 
@@ -135,3 +137,23 @@ built yet, the row says which part will carry it.
      - Every output in every bench drives the y input of a biased conveyor of
        the same design plus 30 fF of wire, and ddcc_loop loads x the same way.
      - ac, thd, wake, supply, offset and ddcc_loop.
+   * - K1
+     - With the conveyor clamps on the gated rail, the rail falls to 0.15 to
+       0.4 V in deep power-down, so the clamps barely conduct and the
+       first-stage output and mirror nodes float.
+     - Minor
+     - The floating nodes matter only at release. The conveyors keep z on
+       ZREF until PDB, a delayed release line from bias_dist, rises after the
+       bias lines, so the floating nodes settle before z meets the
+       capacitors.
+     - wake at every corner, and supply at ff_hot for the clamps' leakage.
+   * - K2
+     - The drivers start hard at release and kick z. On the macro at ff_hot
+       the first tone-off release moved A by +137 mV and LP by +123 mV.
+     - Risks wake_bp and wake_fast at ff_hot
+     - As K1: z stays on ZREF for a poly and MIM delay of about twice the
+       boost window (0.30 to 0.48 us over the corners). A one-release run of
+       the macro then moves A and LP by at most 2.9 mV after the hold ends,
+       at tt, ss_cold and ff_hot.
+     - wake at every corner (wake_bp, wake_fast); the one-release run is
+       kept in the note on the kick at release, run outside CI.

@@ -8,8 +8,8 @@ XMPD1 PDX PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XMND1 PDX PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD2 PDI PDX VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMND2 PDI PDX VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD3 PDB PDI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  ; 0.15 pF load
-XMND3 PDB PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD3 PDBI PDI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMND3 PDBI PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE INPUT
 * L = 4 um, because the VBN copy sits 0.3 to 0.6 V lower than the diode.
@@ -35,7 +35,7 @@ XMPQB PQS VBPC VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16
 
 * BOOST WINDOW
 * CAPN is emptied at once in PD, so a short PD pulse still gives a full window.
-XRW PDB CAPN VSS sky130_fd_pr__res_high_po W=0.35 L=300
+XRW PDBI CAPN VSS sky130_fd_pr__res_high_po W=0.35 L=300
 XCW CAPN VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XMDW CAPN PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPW1 NORM PDI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -81,12 +81,26 @@ XRR VBN RG VSS sky130_fd_pr__res_high_po W=0.35 L=160
 XCR RG VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4.2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56  ; 5% over the unit
 
+* CONVEYOR RELEASE
+* PDB rises about twice the boost window after release. Until then the
+* conveyors keep z on ZREF, so the integrating capacitors do not take the
+* currents of loops that are still settling on rising bias lines.
+XRH PDBI CAPH VSS sky130_fd_pr__res_high_po W=0.35 L=600
+XCH CAPH VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XMDH CAPH PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPH1 HOLD CAPH VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNH1 HOLD CAPH VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR1 PRN PDI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPR2 PDB HOLD PRN VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; 0.15 pF load
+XMNR1 PDB PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNR2 PDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * POWER-DOWN CLAMPS
-XMKI IREF PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKI IREF PDBI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKN VBN PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKNC VBNC PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKPC VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKP VBP PDBI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKPC VBPC PDBI VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKR RG PDI VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias_dist

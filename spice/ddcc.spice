@@ -1,7 +1,9 @@
 .subckt ddcc VDD VSS PD PDB Y1 Y2 Y3 X Z ZREF VBN VBNC VBP VBPC
 
-* HEADER
+* HEADER AND LOCAL PD INVERTER
 XMH vddg PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2  ; under 20 mV at ss_cold
+XMPI pdl PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI pdl PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT PAIRS
 * Both pairs are alike, so their large-signal curves cancel in x - y3 = y1 - y2.
@@ -41,12 +43,15 @@ XRC out cc VSS sky130_fd_pr__res_high_po W=1.41 L=50.9  ; 12 kOhm
 XCC cc X sky130_fd_pr__cap_mim_m3_1 W=12 L=12  ; 0.29 pF
 
 * POWER-DOWN CLAMPS
-XMKO out PDB vddg VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKM mir PDB vddg VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKO out pdl vddg VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKM mir pdl vddg VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Z HOLD
-XMZN Z PD ZREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMZP Z PDB ZREF VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Released with PDB, which rises after the bias lines have settled.
+XMPH pdh PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNH pdh PDB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMZN Z pdh ZREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; a few hundred ohms, so z stays within mV of ZREF
+XMZP Z PDB ZREF VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * WIRE LOADS
 Cw_out out VSS 10f

@@ -233,3 +233,38 @@ def test_read_table_missing_column_fails(tmp_path):
     path.write_text(" time v(bp)\n 0 1.0\n 1e-9 1.1\n 2e-9 1.2\n")
     with pytest.raises(MeasureError):
         measure.read_table(path, ["time", "v(lp)"])
+
+
+# END OF THE Z HOLD
+
+def hold_run(kick, kick_at, pdb_at=1e-6, stop=2.5e-6):
+    time = uneven_time(stop, 2e-9)
+    pdb = np.where(time > pdb_at, 1.8, 0.0)
+    vcm = np.full_like(time, 1.0)
+    bump = kick * np.exp(-((time - kick_at) / 50e-9) ** 2)
+    return time, pdb, vcm + bump, vcm - 0.3 * bump, vcm
+
+
+def test_hold_kick_after_pdb_keeps_its_sign():
+    time, pdb, a, lp, vcm = hold_run(-0.005, 1.2e-6)
+    rise, kick = measure.hold_kick(time, pdb, [a, lp], vcm, 1.8, 0.6e-6)
+    assert rise == pytest.approx(1e-6, abs=4e-9)
+    assert kick == pytest.approx(-0.005, rel=0.02)
+
+
+def test_hold_kick_ignores_the_held_phase():
+    time, pdb, a, lp, vcm = hold_run(0.05, 0.6e-6)
+    rise, kick = measure.hold_kick(time, pdb, [a, lp], vcm, 1.8, 0.6e-6)
+    assert abs(kick) < 1e-4
+
+
+def test_hold_kick_without_pdb_rise_fails():
+    time, pdb, a, lp, vcm = hold_run(0.005, 1.2e-6, pdb_at=3e-6)
+    with pytest.raises(MeasureError):
+        measure.hold_kick(time, pdb, [a, lp], vcm, 1.8, 0.6e-6)
+
+
+def test_hold_kick_window_past_the_end_fails():
+    time, pdb, a, lp, vcm = hold_run(0.005, 2.2e-6, pdb_at=2.1e-6)
+    with pytest.raises(MeasureError):
+        measure.hold_kick(time, pdb, [a, lp], vcm, 1.8, 0.6e-6)

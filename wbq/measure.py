@@ -252,3 +252,29 @@ def ready_timing(time, pd, ready, bias, vdd, band=0.05, final_window=2e-6, abort
     if problems:
         raise MeasureError("; ".join(problems))
     return results
+
+
+# END OF THE Z HOLD
+
+def hold_kick(time, pdb, nodes, reference, vdd, window):
+    """Largest deviation of any node from reference in the window after PDB rises.
+
+    PDB must rise once, after the start of the run and at least window
+    before its end; the deviation keeps its sign (the one of larger size).
+    Returns (rise time, deviation).
+    """
+    time = np.asarray(time, float)
+    rises = crossings(time, pdb, vdd / 2, rising=True)
+    if len(rises) != 1:
+        raise MeasureError(f"PDB rises {len(rises)} times, once expected")
+    rise = float(rises[0])
+    if rise + window > time[-1]:
+        raise MeasureError("the run ends inside the window after PDB rises")
+    keep = (time >= rise) & (time <= rise + window)
+    worst = 0.0
+    for node in nodes:
+        deviation = np.asarray(node, float)[keep] - np.asarray(reference, float)[keep]
+        peak = float(deviation[np.argmax(np.abs(deviation))])
+        if abs(peak) > abs(worst):
+            worst = peak
+    return rise, worst

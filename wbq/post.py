@@ -9,6 +9,7 @@ TONE_HZ = 1.59e6
 FINAL_WINDOW = 2e-6
 USAGE = "usage: python3 -m wbq.post BENCH [FOLDER], FOLDER defaulting to $SIGNOFF_DIR"
 SMOOTH = 20e-9
+KICK_WINDOW = 0.6e-6
 
 
 def say(name, value):
@@ -102,11 +103,25 @@ def offset(folder):
     say("lp_offset_mv", abs(value) * 1e3)
 
 
+def release(folder, vdd):
+    columns = ["time", "v(pd)", "v(xdut.pdb)", "v(xdut.xfilter.a)", "v(lp)", "v(vcm)"]
+    table = measure.read_table(os.path.join(folder, "release.dat"), columns)
+    time = table["time"]
+    releases = measure.crossings(time, table["v(pd)"], vdd / 2, rising=False)
+    if len(releases) != 1:
+        raise measure.MeasureError(f"PD is released {len(releases)} times, once expected")
+    rise, kick = measure.hold_kick(time, table["v(xdut.pdb)"], [table["v(xdut.xfilter.a)"], table["v(lp)"]],
+                                   table["v(vcm)"], vdd, KICK_WINDOW)
+    say("hold_us", (rise - releases[0]) * 1e6)
+    say("kick_signed_mv", kick * 1e3)
+    say("kick_mv", abs(kick) * 1e3)
+
+
 BENCHES = {"ac": ac, "thd": thd, "supply": supply, "offset": offset}
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in list(BENCHES) + ["wake"]:
+    if len(argv) < 2 or argv[1] not in list(BENCHES) + ["wake", "release"]:
         print(USAGE, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
@@ -116,6 +131,8 @@ def main(argv):
     try:
         if argv[1] == "wake":
             wake(folder, float(os.environ["SIGNOFF_VDD"]))
+        elif argv[1] == "release":
+            release(folder, float(os.environ["SIGNOFF_VDD"]))
         else:
             BENCHES[argv[1]](folder)
     except (measure.MeasureError, OSError, KeyError) as error:

@@ -24,4 +24,5 @@ With nothing to feed it but the header's own leakage, the rail falls to about
 header. The filter then draws 0.22 nA, and the supply bench at ff_hot gives
 8.4 nA for the whole macro. The integrator nodes move by a few per cent at
 release in either form (the wake bench's tone-off run at tt), and BP still
-settles 0.9 us after release at tt.
+settles 0.9 us after release at tt. The note on the integrator kick at release
+follows what the gated-rail clamps did to the first release at ff_hot.

@@ -1,0 +1,32 @@
+Integrator kick at release
+==========================
+
+With the conveyors' power-down clamps tied to the gated rail, the first
+tone-off release at ff_hot moved the integrator node A by +137 mV and LP by
++123 mV (a one-release transient of the whole macro, tone off, run at
+ff_hot). The clamps to VDD had given -59 and -54 mV.
+
+Cause
+-----
+
+In power-down the gated rail falls to about 0.15 to 0.4 V, so clamps to it
+hold the first-stage output and the mirror node only loosely. At release the
+headers close within nanoseconds while VBN and VBP are still rising from their
+clamps. Each first stage then sits far from balance and its driver dumps
+current into z, which is already joined to its integrating capacitor. The
+capacitors keep that charge and the filter has to settle it out.
+
+Fix
+---
+
+The conveyors keep z on ZREF until a second, later power-down line releases
+them. bias_dist makes this line, PDB, as the NOR of its inner power-down and
+a poly and MIM delay of about twice the boost window, so PDB rises 0.36 us
+after release at tt, 0.30 us at ff_hot and 0.48 us at ss_cold. Each conveyor
+inverts PD locally for its clamps and PDB for the NMOS half of its z switch,
+so the clamps act from the first nanosecond and the hold ends only when the
+bias lines have come up.
+
+The same run with the fix moves A and LP by at most 2.9 mV in the 0.6 us after
+PDB rises, at tt, ss_cold and ff_hot. The wake bench then gives a settled BP
+0.90 us after release at tt, 0.61 us at ss_cold and 0.87 us at ff_hot.
