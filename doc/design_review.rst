@@ -152,8 +152,8 @@ built yet, the row says which part will carry it.
        the first tone-off release moved A by +137 mV and LP by +123 mV.
      - Risks wake_bp and wake_fast at ff_hot
      - As K1: z stays on ZREF for a poly and MIM delay of about twice the
-       boost window (0.30 to 0.48 us over the corners). A one-release run of
-       the macro then moves A and LP by at most 2.9 mV after the hold ends,
-       at tt, ss_cold and ff_hot.
-     - wake at every corner (wake_bp, wake_fast); the one-release run is
-       kept in the note on the kick at release, run outside CI.
+       boost window (0.30 to 0.48 us over the corners). The release bench
+       then finds A and LP within 2.0, 7.0 and 2.9 mV of VCM after the hold
+       ends at tt, ss_cold and ff_hot.
+     - release at every corner (the project's row release_kick, at most
+       10 mV), and wake at every corner (wake_bp, wake_fast).

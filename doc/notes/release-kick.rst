@@ -27,6 +27,10 @@ inverts PD locally for its clamps and PDB for the NMOS half of its z switch,
 so the clamps act from the first nanosecond and the hold ends only when the
 bias lines have come up.
 
-The same run with the fix moves A and LP by at most 2.9 mV in the 0.6 us after
-PDB rises, at tt, ss_cold and ff_hot. The wake bench then gives a settled BP
-0.90 us after release at tt, 0.61 us at ss_cold and 0.87 us at ff_hot.
+The release bench (one release, tone off, `signoff sim` at each corner) then
+finds A and LP at most 2.0 mV from VCM in the 0.6 us after PDB rises at tt,
+7.0 mV at ss_cold and 2.9 mV at ff_hot. At ss_cold nearly all of it is
+already on A while z is held (6.7 mV across the hold switch), not a kick.
+The project's row release_kick holds this figure to 10 mV. The wake bench
+gives a settled BP 0.90 us after release at tt, 0.61 us at ss_cold and
+0.87 us at ff_hot.
