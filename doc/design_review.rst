@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification and the plan and tried to break it with worked cases. A second
 reading of the plan added C1 to C3. K1 and K2 came from a review of the
 conveyor clamps, made by a reviewer who saw only the specification and the
-plan with the clamps drawn to the gated rail. Each case below is kept with the fix that
+plan with the clamps drawn to the gated rail. K3 to K6 came from a second such
+review of the delayed z-hold release. Each case below is kept with the fix that
 the design carries and the bench or run that shows it. Where the run is not
 built yet, the row says which part will carry it.
 
@@ -157,3 +158,44 @@ built yet, the row says which part will carry it.
        ends at tt, ss_cold and ff_hot.
      - release at every corner (the project's row release_kick, at most
        10 mV), and wake at every corner (wake_bp, wake_fast).
+   * - K3
+     - A filter held at rest until PDB cannot settle 0.13 us after the hold
+       ends, yet the wake bench gave 0.61 us from release at ss_cold with
+       PDB at 0.48 us. At 1.62 V the hold's NMOS sees 0.62 V of gate drive
+       and is off, and its PMOS is a few kOhm, so once the conveyors run A
+       follows the tone by up to 55 mV before PDB rises. The filter then
+       starts leaky rather than from rest. The bench also took one tone
+       phase only.
+     - Risks wake_bp and wake_fast
+     - The wake bench now runs the tone at four phases and takes the worst.
+       The hold stays as drawn, since a stiffer hold would add dead time at
+       ss_cold. Over the four phases BP settles in 1.29 us at ss_cold with
+       the hold, with PDB released at once and with PDB released at the end
+       of the fast charge alike (three variants of the wake run at ss_cold,
+       outside CI). Against release at once, the hold costs 0.16 us at tt
+       and 0.11 us at ff_hot.
+     - wake at every corner, worst of four tone phases.
+   * - K4
+     - The hold is a res_high_po and MIM delay, while the bias lines settle
+       on IREF. At ss MOS with low resistors the hold may end at about 0.3 us,
+       before the lines are within 2%, and part of the kick returns.
+     - Minor
+     - None taken. With no hold at all the kick is 128 mV at ff_hot and every
+       wake row is still met, so a partial kick costs little.
+     - Not run. The crossing corners are outside the signoff corners.
+   * - K5
+     - READY flags a settled bias, not a settled filter. READY comes 0.92 us
+       after release at tt, while BP can take up to 1.06 us there.
+     - Minor
+     - The README says that READY means the bias is good and that BP is
+       settled within 2.5 us of release.
+     - wake at every corner prints both figures.
+   * - K6
+     - A PD pulse shorter than about 20 ns does not fully empty the hold and
+       fast-charge capacitors, so the next hold and window are shorter. With
+       PD low while the supply ramps, the hold releases as soon as the logic
+       runs and C1 and C2 start from 0 V.
+     - Minor
+     - The README asks for PD high for at least 50 ns and while the supply
+       ramps. wake_ctrl keeps PD high for at least 0.5 us and from reset.
+     - wake, second run, with 50 ns PD pulses.

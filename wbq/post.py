@@ -6,6 +6,7 @@ import numpy as np
 from wbq import measure
 
 TONE_HZ = 1.59e6
+TONE_PHASES = (0, 90, 180, 270)
 FINAL_WINDOW = 2e-6
 USAGE = "usage: python3 -m wbq.post BENCH [FOLDER], FOLDER defaulting to $SIGNOFF_DIR"
 SMOOTH = 20e-9
@@ -36,22 +37,27 @@ def thd(folder):
 
 
 def wake(folder, vdd):
-    # Tone on: envelope settling of BP.
-    first = measure.read_table(os.path.join(folder, "wake1.dat"), ["time", "v(bp)", "v(pd)", "v(ready)"])
-    time = first["time"]
-    releases = measure.crossings(time, first["v(pd)"], vdd / 2, rising=False)
-    if len(releases) == 0:
-        raise measure.MeasureError("wake1: PD is never released")
-    release = releases[0]
-    centres, spans = measure.envelope(time, first["v(bp)"], 1 / TONE_HZ, 2e-9)
-    settle, final = measure.settle_time(centres, spans, release, 0.02, FINAL_WINDOW)
-    ready_first = measure.crossings(time, first["v(ready)"], vdd / 2, rising=True)
-    ready_first = ready_first[ready_first > release]
-    if len(ready_first) == 0:
-        raise measure.MeasureError("wake1: no READY rise")
-    delays = [ready_first[0] - release]
+    # Tone on: envelope settling of BP, worst of the tone phases.
+    settles, delays = [], []
+    for phase in TONE_PHASES:
+        first = measure.read_table(os.path.join(folder, f"wake1_{phase}.dat"), ["time", "v(bp)", "v(pd)", "v(ready)"])
+        time = first["time"]
+        releases = measure.crossings(time, first["v(pd)"], vdd / 2, rising=False)
+        if len(releases) == 0:
+            raise measure.MeasureError(f"wake1_{phase}: PD is never released")
+        release = releases[0]
+        centres, spans = measure.envelope(time, first["v(bp)"], 1 / TONE_HZ, 2e-9)
+        settle, final = measure.settle_time(centres, spans, release, 0.02, FINAL_WINDOW)
+        ready_first = measure.crossings(time, first["v(ready)"], vdd / 2, rising=True)
+        ready_first = ready_first[ready_first > release]
+        if len(ready_first) == 0:
+            raise measure.MeasureError(f"wake1_{phase}: no READY rise")
+        delays.append(ready_first[0] - release)
+        settles.append(settle)
+        say(f"bp_settle_{phase}deg_us", settle * 1e6)
+        say(f"bp_final_{phase}deg_mvpp", final * 1e3)
+    settle = max(settles)
     say("bp_settle_us", settle * 1e6)
-    say("bp_final_mvpp", final * 1e3)
 
     # Tone off: READY against the bias current, over every release.
     second = measure.read_table(os.path.join(folder, "wake2.dat"), ["time", "v(pd)", "v(ready)", "i(vsup)"])

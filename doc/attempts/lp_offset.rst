@@ -2,9 +2,14 @@ LP offset
 =========
 
 The specification's limit is 20 mV at LP over the 30-sample mismatch run,
-before any trim. The kept design gives 61.1 mV worst and 22.8 mV signed sigma
+before any trim. The kept design gave 61.1 mV worst and 22.8 mV signed sigma
 at tt (offset bench, 30 fixed-seed samples), and the same within 1 mV at
-ss_cold and ff_hot.
+ss_cold and ff_hot. The z-hold logic added devices to bias_dist and ddcc but
+none in the offset path, and with it the same bench gives 43.3 mV worst and
+19.5 mV signed sigma at tt, 45.6 mV at ss_cold and 42.8 mV at ff_hot. The
+design without it still gives 61.1 mV on the same bench, so we take the two
+sets as different draws from one spread (a sigma from 30 samples is known to
+about 13%), and a worst near 60 mV must still be expected.
 
 Analysis
 --------
