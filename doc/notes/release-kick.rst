@@ -31,6 +31,9 @@ The release bench (one release, tone off, `signoff sim` at each corner) then
 finds A and LP at most 2.0 mV from VCM in the 0.6 us after PDB rises at tt,
 7.0 mV at ss_cold and 2.9 mV at ff_hot. At ss_cold nearly all of it is
 already on A while z is held (6.7 mV across the hold switch), not a kick.
-The project's row release_kick holds this figure to 10 mV. The wake bench
-gives a settled BP 0.90 us after release at tt, 0.61 us at ss_cold and
-0.87 us at ff_hot.
+The project's row release_kick holds this figure to 10 mV. The wake bench,
+worst of four tone phases, gives a settled BP 1.06 us after release at tt,
+1.29 us at ss_cold and 1.02 us at ff_hot. The hold is dead time for a tone
+that is already present, and it costs about 0.16 us at tt against releasing
+z at once. At ss_cold the hold's PMOS alone conducts and the filter starts
+before PDB rises, which the design review's case K3 follows.

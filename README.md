@@ -43,11 +43,11 @@ Around the filter sit a beta-multiplier reference with a start-up branch, a casc
 
 ## Blocks
 
-One block a file, each a hand-written SPICE subcircuit in spice/. The leaf cells are bias_ref, bias_dist, ddcc and ready_det; biquad and wakebiquad are the parents. The reasons for the sizes are given beside the devices, and design failures met on the way, with cause and fix, are in doc/notes/. The design review table is doc/design_review.rst.
+One block a file, each a hand-written SPICE subcircuit in spice/. The leaf cells are bias_ref, bias_dist, ddcc and ready_det; biquad and wakebiquad are the parents. The reasons for the sizes are given beside the devices, and design failures met on the way, with cause and fix, are in doc/notes/. The review table, Design review, is kept in doc/ beside them.
 
 ## Results
 
-Figures from `signoff run signoff/wakebiquad.toml` on 2026-12-24, on the schematic (no layout is drawn yet). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+Figures from `signoff run signoff/wakebiquad.toml` on 2026-12-24, on the schematic, except the LP offset at ss_cold and ff_hot, which comes from `signoff sim signoff/wakebiquad.toml offset` at those corners (no layout is drawn yet). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -57,17 +57,19 @@ Figures from `signoff run signoff/wakebiquad.toml` on 2026-12-24, on the schemat
 | BP peak gain | -1 to 1 dB | -0.89 | | |
 | LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.19, -41.5 | | |
 | HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.16, -49.8 | | |
-| PD release to READY | at most 2.5 us | 0.92 | 1.34 | 0.67 |
-| PD release to BP settled within 2% | at most 2.5 us | 0.89 | 0.97 | 0.86 |
-| READY after the bias is within 5% | at least 0 us | 0.40 | 0.58 | 0.34 |
-| Later of the two (stretch) | at most 1.5 us | 0.92 | 1.34 | 0.86 |
+| PD release to READY | at most 2.5 us | 0.92 | 1.34 | 0.66 |
+| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.06 | 1.29 | 1.02 |
+| READY after the bias is within 5% | at least 0 us | 0.40 | 0.59 | 0.43 |
+| READY faults over four releases (project row) | none | 0 | 0 | 0 |
+| Later of the two (stretch) | at most 1.5 us | 1.06 | 1.34 | 1.02 |
+| A and LP from VCM after the hold ends (project row) | at most 10 mV | 2.0 | 7.0 | 2.9 |
 | Active supply current | at most 1.6 mA | 0.61 | | |
 | Power-down supply current | at most 100 nA | | | 5.9 |
-| LP offset, 30 mismatch samples | at most 20 mV | 61.1 (unmet) | | |
+| LP offset, 30 mismatch samples | at most 20 mV | 43.3 (unmet) | 45.6 (unmet) | 42.8 (unmet) |
 | DDCC follower phase margin | at least 45 deg | 60.2 | 62.2 | 55.3 |
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
 
-The LP offset misses the specification's 20 mV by three times. The x-to-z current mismatch of the low-threshold PMOS drivers and mirror carries most of it, and doc/attempts/lp_offset.rst records the analysis and three attempts. The model, wake_ctrl, the layouts and the planted faults are not built yet. Every open item stands in signoff/pending, which CI prints.
+The LP offset misses the specification's 20 mV by more than twice (an earlier draw of the same spread gave 61.1 mV). The x-to-z current mismatch of the low-threshold PMOS drivers and mirror carries most of it, and the record LP offset, in doc/attempts/, gives the analysis and three attempts. The model, wake_ctrl, the layouts and the planted faults are not built yet. Every open item stands in signoff/pending, which CI prints.
 
 ## Sign-off
 
