@@ -47,10 +47,12 @@ XMKO out pdl vddg VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=
 XMKM mir pdl vddg VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Z HOLD
-* Released with PDB, which rises after the bias lines have settled.
+* Released with PDB, 0.3 to 0.5 us after PD, once the bias lines are nearly up.
+* At 1.62 V the NMOS half has 0.62 V of drive and is off, so the PMOS alone
+* holds z there, at a few kOhm.
 XMPH pdh PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNH pdh PDB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZN Z pdh ZREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; a few hundred ohms, so z stays within mV of ZREF
+XMZN Z pdh ZREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; under 1 kOhm at tt
 XMZP Z PDB ZREF VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * WIRE LOADS

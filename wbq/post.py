@@ -109,7 +109,7 @@ def offset(folder):
     say("lp_offset_mv", abs(value) * 1e3)
 
 
-def release(folder, vdd):
+def hold_end(folder, vdd):
     columns = ["time", "v(pd)", "v(xdut.pdb)", "v(xdut.xfilter.a)", "v(lp)", "v(vcm)"]
     table = measure.read_table(os.path.join(folder, "release.dat"), columns)
     time = table["time"]
@@ -124,10 +124,11 @@ def release(folder, vdd):
 
 
 BENCHES = {"ac": ac, "thd": thd, "supply": supply, "offset": offset}
+SUPPLY_BENCHES = {"wake": wake, "release": hold_end}  # these read SIGNOFF_VDD
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in list(BENCHES) + ["wake", "release"]:
+    if len(argv) < 2 or argv[1] not in {**BENCHES, **SUPPLY_BENCHES}:
         print(USAGE, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
@@ -135,10 +136,8 @@ def main(argv):
         print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        if argv[1] == "wake":
-            wake(folder, float(os.environ["SIGNOFF_VDD"]))
-        elif argv[1] == "release":
-            release(folder, float(os.environ["SIGNOFF_VDD"]))
+        if argv[1] in SUPPLY_BENCHES:
+            SUPPLY_BENCHES[argv[1]](folder, float(os.environ["SIGNOFF_VDD"]))
         else:
             BENCHES[argv[1]](folder)
     except (measure.MeasureError, OSError, KeyError) as error:
