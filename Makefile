@@ -21,6 +21,28 @@ signoff:
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
+# Crossings of the corners, once and outside CI, recorded in doc/crossings.rst
+CROSSINGS := signoff/crossings/wakebiquad.toml
+CROSSING_BENCHES := ac ddcc_loop startup release wake
+CROSSING_CASES := \
+	ss_m40c_1v98:ss_cold:--at,vdd=1.98 \
+	ff_85c_1v62:ff_hot:--at,vdd=1.62 \
+	ff_m40c_1v62:ff_hot:--at,temp=-40,--at,vdd=1.62 \
+	ff_m40c_1v98:ff_hot:--at,temp=-40 \
+	ss_85c_1v62:ss_cold:--at,temp=85 \
+	ss_low_rc:ss_low_rc: \
+	ff_high_rc:ff_high_rc:
+
+crossings:
+	@mkdir -p build/crossings
+	@for case in $(CROSSING_CASES); do \
+		name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr , ' '); \
+		echo "== $$name: $(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner $$at"; \
+		$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner $$at --out build/crossings/$$name \
+			> build/crossings/$$name.log 2>&1; \
+		grep -E '^(ac|ddcc_loop|startup|release|wake|row) ' build/crossings/$$name.log; \
+	done
+
 # One bench at one corner: make bench BENCH=thd CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

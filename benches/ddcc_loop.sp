@@ -37,6 +37,38 @@ XR1 z3 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
 
 xnext vddl 0 vcm x1 x2 x3 vcm next_stage
 
+* HEADROOM REPLICAS
+* Each device copies the terminal voltages of one device of xd1 through
+* ideal sources, so it carries the same current and its Vdsat can be read
+* here even when ddcc is an extracted netlist.
+er1d r1d 0 xd1.p1 0 1
+er1s r1s 0 xd1.tail1 0 1
+XPR1 r1d y11 r1s 0 sky130_fd_pr__nfet_01v8_lvt L=5 W=10 nf=2
+er2d r2d 0 xd1.p2 0 1
+XPR2 r2d y21 r1s 0 sky130_fd_pr__nfet_01v8_lvt L=5 W=10 nf=2
+er3d r3d 0 xd1.p3 0 1
+er3s r3s 0 xd1.tail2 0 1
+XPR3 r3d y31 r3s 0 sky130_fd_pr__nfet_01v8_lvt L=5 W=10 nf=2
+er4d r4d 0 xd1.p4 0 1
+ex1c x1c 0 x1 0 1
+XPR4 r4d x1c r3s 0 sky130_fd_pr__nfet_01v8_lvt L=5 W=10 nf=2
+eq1g q1g 0 xd1.pc1 0 1
+eq2g q2g 0 xd1.pc2 0 1
+eqo qo 0 xd1.out 0 1
+eqm qm 0 xd1.mir 0 1
+XCR1 qo q1g r1d 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
+XCR2 qm q1g r2d 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
+XCR3 qo q2g r3d 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
+XCR4 qm q2g r4d 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
+ep1s p1s 0 xd1.sm1 0 1
+ep2s p2s 0 xd1.sm2 0 1
+ep1d p1d 0 xd1.m1 0 1
+ep2d p2d 0 xd1.m2 0 1
+XMR1 p1d qm p1s vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4
+XMR2 p2d qm p2s vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4
+XKR1 qm vbpc p1d vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4
+XKR2 qo vbpc p2d vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4
+
 * PORT FIGURES
 * x and z each return to VCM through a 0 V source, so their currents can be read.
 vddc vddc 0 {vdd}
@@ -77,9 +109,14 @@ foreach n 1 2 3
   let t = h/(1-h)
   let tmag = mag(t)
   let tph = 180*ph(t)/pi
+  * A failed meas leaves the vector as it was, so each is cleared first.
+  let f_unity = 0
+  let ph_unity = 1000
   meas ac f_unity when tmag=1 fall=1
   if f_unity > 0
     meas ac ph_unity find tph at=f_unity
+  end
+  if ph_unity < 1000
     let margin = 180 + ph_unity
     if margin > 180
       let margin = margin - 360
@@ -120,18 +157,25 @@ alter vy21 dc = $centre
 alter vy31 dc = $centre
 alter vy31 acmag = 0
 
-* headroom of pair and mirror, y3 at VCM plus and minus 0.1 V
+* headroom of pairs, cascodes and mirror, y3 at VCM plus and minus 0.1 V
+* Each margin is a Vds from node voltages less the Vdsat of its replica.
 set worst = 10
 foreach level $up $down
   alter vy31 dc = $level
   op
-  let margin = vector(6)
-  let margin[0] = @m.xd1.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[1] = @m.xd1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd1.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[2] = @m.xd1.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd1.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[3] = @m.xd1.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd1.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[4] = abs(@m.xd1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xd1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[5] = abs(@m.xd1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xd1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin = vector(12)
+  let margin[0] = v(xd1.p1) - v(xd1.tail1) - @m.xpr1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = v(xd1.p2) - v(xd1.tail1) - @m.xpr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[2] = v(xd1.p3) - v(xd1.tail2) - @m.xpr3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[3] = v(xd1.p4) - v(xd1.tail2) - @m.xpr4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[4] = v(xd1.out) - v(xd1.p1) - @m.xcr1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[5] = v(xd1.mir) - v(xd1.p2) - @m.xcr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[6] = v(xd1.out) - v(xd1.p3) - @m.xcr3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[7] = v(xd1.mir) - v(xd1.p4) - @m.xcr4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[8] = v(xd1.sm1) - v(xd1.m1) - abs(@m.xmr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[9] = v(xd1.sm2) - v(xd1.m2) - abs(@m.xmr2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[10] = v(xd1.m1) - v(xd1.mir) - abs(@m.xkr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[11] = v(xd1.m2) - v(xd1.out) - abs(@m.xkr2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   print margin
   let least = vecmin(margin)
   if least < $worst

@@ -22,7 +22,8 @@ XMNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.5
 * VBNC LINE
 XMPC VBNC IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMNCT VBNC VBNC NCS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; cascode replica
-XMNCB NCS VBNC VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets sink Vds
+XMNCB NCS VBNC SNU VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets sink Vds
+XRNC SNU VSS VSS sky130_fd_pr__res_high_po W=1.41 L=53.1
 
 * VBP LINE
 XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -31,7 +32,8 @@ XMPP VBP VBP VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 p
 * VBPC LINE
 XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPQT VBPC VBPC PQS VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode replica
-XMPQB PQS VBPC VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; sets source Vsd
+XMPQB PQS VBPC SQU VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; sets source Vsd
+XRPQ VDDG SQU VSS sky130_fd_pr__res_high_po W=1.41 L=20.5
 
 * BOOST WINDOW
 * CAPN is emptied at once in PD, so a short PD pulse still gives a full window.
@@ -60,7 +62,8 @@ XMSNN SNN BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=
 XMPCB VBNC IREF SPC VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMSPC SPC BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMNCTB VBNC VBNC NCSB VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XMNCBB NCSB VBNC SNC VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XMNCBB NCSB VBNC SNCR VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XRNCB SNCR SNC VSS sky130_fd_pr__res_high_po W=1.41 L=39.6
 XMSNC SNC BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 XMNPB VBP VBN SNP VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
@@ -71,7 +74,8 @@ XMSPP SPP BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 
 XMNQB VBPC VBN SNQ VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMSNQ SNQ BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPQTB VBPC VBPC PQSB VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMPQBB PQSB VBPC SPQ VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMPQBB PQSB VBPC SPQR VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XRPQB SPQ SPQR VSS sky130_fd_pr__res_high_po W=1.41 L=7.8
 XMSPQ SPQ BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * REPLICA SINK
