@@ -3,19 +3,24 @@ CONFIG := signoff/wakebiquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sim test pytest signoff bench crossings clean
+.PHONY: deps sim test pytest signoff bench crossings offset-long clean
+
+# Python packages of the measurements, installed only when missing
+deps:
+	@python3 -c "import numpy, pytest" 2>/dev/null || \
+		python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # Main job: wake-up and response of the whole circuit at one corner
-sim:
+sim: deps
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER)
 
 test: pytest signoff
 
-pytest:
+pytest: deps
 	python3 -m pytest -q tests
 
-signoff:
+signoff: deps
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -33,7 +38,7 @@ CROSSING_CASES := \
 	ss_low_rc:ss_low_rc: \
 	ff_high_rc:ff_high_rc:
 
-crossings:
+crossings: deps
 	@mkdir -p build/crossings
 	@for case in $(CROSSING_CASES); do \
 		name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr , ' '); \
@@ -43,8 +48,12 @@ crossings:
 		grep -E '^(ac|ddcc_loop|startup|release|wake|row) ' build/crossings/$$name.log; \
 	done
 
+# LP offset over 300 mismatch samples at typical, recorded in the LP offset record
+offset-long: deps
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --out build/offset-long
+
 # One bench at one corner: make bench BENCH=thd CORNER=ss_cold
-bench:
+bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

@@ -80,6 +80,12 @@ echo "vbnc_settle_ns = $&vbnc_settle_ns"
 echo "vbp_settle_ns = $&vbp_settle_ns"
 echo "vbpc_settle_ns = $&vbpc_settle_ns"
 echo "irpl_settle_ns = $&irpl_settle_ns"
+
+* replica lag behind the slowest line, which READY relies on
+let line_settle_ns = max(max(vbn_settle_ns, vbnc_settle_ns), max(vbp_settle_ns, vbpc_settle_ns))
+let replica_lag_ns = irpl_settle_ns - line_settle_ns
+echo "line_settle_ns = $&line_settle_ns"
+echo "replica_lag_ns = $&replica_lag_ns"
 if boost_end_ns > 0
   echo "boost_end_ns = $&boost_end_ns"
 else

@@ -28,10 +28,11 @@ Design
   hold every pair drain at I Rq above its own tail, from a replica (10 uA
   into a diode and 30 kOhm) that rides on the tail. The tails grow to five
   units to carry the replica's current.
-- Bias lines. VBPC now biases the mirror cascodes, so its replica source
-  resistor is 5 kOhm, and VBNC biases the driver cascodes, so its replica
-  sink resistor is 12.5 kOhm, each scaled to the drop of the resistor it
-  stands for.
+- Bias lines. VBNC biases the driver cascodes, so its replica sink resistor
+  is 12.5 kOhm, the drivers' 2.5 kOhm drop at a fifth of their current.
+  VBPC biases the mirror cascodes, and its replica source resistor is
+  5 kOhm, set by the cascode headroom at ff_hot rather than by the mirror's
+  own drop.
 
 Predicted sensitivity
 ---------------------
@@ -123,3 +124,23 @@ now degenerated on both sides, inject less current noise into x than the
 former undegenerated sinks. BP noise is therefore predicted to fall below
 the first circuit's 337 uV (10 kHz to 10 MHz, .noise of the whole macro at
 tt).
+
+As built
+--------
+
+The offset bench gives a signed LP sigma of 4.15, 3.82 and 4.51 mV over 30
+samples at tt, ss_cold and ff_hot, and 5.56 mV over 300 samples at tt
+(`make offset-long`), with the worst at 16.4 mV. The 1 mV and 1% steps of
+each device class, the measured counterpart of the table above, are in the
+LP offset record. The measured shifts are 10 to 25% below the hand
+estimates, and they predict about 5.7 mV, close to the 300-sample figure.
+The resistors' own mismatch is part of every run, because the kit's
+mismatch run varies each res_high_po by 2.06% um over sqrt(W L).
+
+The .noise of the whole macro at tt (VIN1 to BP, 10 kHz to 10 MHz, noise
+bench) gives 221.5 uVrms and 85.8 nV per root Hz at 1 MHz, against 337.5 uV
+and 187.5 nV per root Hz for the first circuit.
+
+ddcc_loop gives 75.8, 76.7 and 72.6 degrees of follower margin at tt,
+ss_cold and ff_hot, and a least Vds - Vdsat of 51.4, 40.0 and 19.3 mV. The
+crossings outside CI and their misses are in the Crossings record.

@@ -23,7 +23,7 @@ XMNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.5
 XMPC VBNC IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMNCT VBNC VBNC NCS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; cascode replica
 XMNCB NCS VBNC SNU VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets sink Vds
-XRNC SNU VSS VSS sky130_fd_pr__res_high_po W=1.41 L=53.1
+XRNC SNU VSS VSS sky130_fd_pr__res_high_po W=1.41 L=53.1  ; 12.5 kOhm, the drivers' 2.5 kOhm drop at a fifth of their current
 
 * VBP LINE
 XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -33,7 +33,7 @@ XMPP VBP VBP VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 p
 XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPQT VBPC VBPC PQS VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode replica
 XMPQB PQS VBPC SQU VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; sets source Vsd
-XRPQ VDDG SQU VSS sky130_fd_pr__res_high_po W=1.41 L=20.5
+XRPQ VDDG SQU VSS sky130_fd_pr__res_high_po W=1.41 L=20.5  ; 5 kOhm, set for mirror cascode room at ff_hot
 
 * BOOST WINDOW
 * CAPN is emptied at once in PD, so a short PD pulse still gives a full window.

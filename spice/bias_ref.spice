@@ -18,8 +18,11 @@ XMO2 ICHK vn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 
 * START-UP
 * nrun stays high until vn rises, so the kick ends and RUN rises together.
-XMU nrun PD VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; weak, well under what XMS sinks
-XMS nrun vn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pull-up is two long devices in series, at most 1.2 uA at 1.98 V and
+* -40 C against the 7 to 14 uA that XMS sinks. One alone matched XMS there.
+XMU nrun PD nu VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU2 nu PD VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS nrun vn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2x XM1, sinks IREF once the core runs
 XMK1 vp nrun kick VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; pulls vp down until the core runs
 XMK2 kick pdb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -37,6 +37,19 @@ def test_ac_figures(tmp_path, capsys):
     assert values["q"] == pytest.approx(0.95, rel=5e-3)
     assert values["lp_stop_db"] == pytest.approx(-40, abs=0.3)
     assert values["hp_stop_db"] == pytest.approx(-40, abs=0.3)
+    assert values["hp_peak_db"] == pytest.approx(20 * math.log10(9 / math.hypot(8, 3 / 0.95)), abs=0.02)
+
+
+def test_hp_peak_finds_a_resonance(tmp_path, capsys):
+    write_ac(tmp_path, 1.52e6, 0.95)
+    table = np.loadtxt(tmp_path / "ac.dat", skiprows=1)
+    freq = table[:, 0]
+    table[:, 3] *= 1 + 1.5 * np.exp(-np.log(freq / 30e6) ** 2 / 0.02)
+    np.savetxt(tmp_path / "ac.dat", table, header="frequency mag(v(bp)) mag(v(lp)) mag(v(hp)) mag(v(bpn))",
+               comments=" ", fmt="%.8e")
+    assert post.main(["post", "ac", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["hp_peak_db"] > 7.5
 
 
 def test_truncated_ac_fails(tmp_path, capsys):

@@ -91,6 +91,18 @@ def gain_db(freq, magnitude, at):
     return _interp_log(np.asarray(freq, float), db, at)
 
 
+def peak_gain_db(freq, magnitude, start, stop):
+    """Highest gain in dB between two frequencies, both inside the sweep."""
+    freq = np.asarray(freq, float)
+    if start < freq[0] or stop > freq[-1] or start >= stop:
+        raise MeasureError(f"the sweep covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
+                           f"not {start:.4g} to {stop:.4g} Hz")
+    db = 20 * np.log10(np.maximum(np.asarray(magnitude, float), 1e-30))
+    inside = (freq >= start) & (freq <= stop)
+    ends = [_interp_log(freq, db, start), _interp_log(freq, db, stop)]
+    return float(max(np.max(db[inside], initial=-np.inf), *ends))
+
+
 # SAMPLING
 
 def resample(time, value, start, stop, count):

@@ -11,6 +11,7 @@ FINAL_WINDOW = 2e-6
 USAGE = "usage: python3 -m wbq.post BENCH [FOLDER], FOLDER defaulting to $SIGNOFF_DIR"
 SMOOTH = 20e-9
 KICK_WINDOW = 0.6e-6
+HP_PEAK_TOP = 100e6
 
 
 def say(name, value):
@@ -29,6 +30,7 @@ def ac(folder):
     say("lp_stop_db", measure.gain_db(freq, table["mag(v(lp))"], centre * 10))
     say("hp_pass_db", measure.gain_db(freq, table["mag(v(hp))"], centre * 10))
     say("hp_stop_db", measure.gain_db(freq, table["mag(v(hp))"], centre / 10))
+    say("hp_peak_db", measure.peak_gain_db(freq, table["mag(v(hp))"], centre * 3, HP_PEAK_TOP))
 
 
 def thd(folder):

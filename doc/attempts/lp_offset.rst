@@ -72,3 +72,103 @@ and Rz budgets, so the kept design is the one above. The row stays open in
 signoff/pending. Closing it needs a change of topology (for example a z copy
 taken from the x current through one matched mirror, or a DC loop on LP),
 which goes through a design review first.
+
+Changed conveyor
+----------------
+
+The conveyor offset design note gives the change: degenerated nfet_01v8 x
+and z drivers under pfet_01v8 standing sources, a degenerated and cascoded
+mirror, and cascodes on the pair drains. The simulations use the kit's
+combined continuous models, in which the pfet_01v8_lvt threshold mismatch is
+one coefficient, 10.89 mV um, for every W and L, so it holds for each
+pfet_01v8_lvt of the conveyor (the mirror at W/L 48/1, its cascodes at
+48/0.5 and the cascode bias sources at 4/1). The kit's binned library gives
+13.89, 9.79 and 10.89 mV um for its three geometry bins. The res_high_po
+sheet resistance is varied by the same mismatch run, by 2.06% um over
+sqrt(W L) for each resistor, so the degeneration resistors' own spread is in
+every mismatch figure below.
+
+A 1 mV gate step on one device class in all three conveyors, or a 1% step in
+one resistor class, moved LP by these amounts (offset bench at tt, nominal
+models, steps added to a copy of ddcc, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device class
+     - LP shift, three conveyors
+     - Hand estimate
+   * - pair, nfet_01v8_lvt 10/5
+     - 0.895 mV per mV
+     - 1.0
+   * - pair cascode, nfet_01v8_lvt 20/1
+     - 0.024 mV per mV
+     - under 0.1
+   * - mirror, pfet_01v8_lvt 48/1
+     - 0.96 mV per mV
+     - 1.24
+   * - mirror cascode, pfet_01v8_lvt 48/0.5
+     - 0.037 mV per mV
+     - under 0.1
+   * - x or z source, pfet_01v8 80/2
+     - 1.34 mV per mV
+     - 1.62
+   * - x or z driver, nfet_01v8 24/2
+     - 1.89 mV per mV
+     - 2.25
+   * - driver cascode, nfet_01v8 10/0.5
+     - 0.015 mV per mV
+     - under 0.1
+   * - driver resistor, 2.5 kOhm
+     - 2.54 mV per %
+     - 2.6
+   * - source resistor, 4 kOhm
+     - 2.95 mV per %
+     - 3.0
+   * - mirror resistor, 3.75 kOhm
+     - 1.61 mV per %
+     - 1.7
+   * - bias devices
+     - at most 0.006 mV per mV
+     -
+
+With the kit's coefficients the table predicts a signed sigma of about
+5.7 mV at tt. The mirror term fell from 2.6 to 0.96 mV per mV (2.7 times)
+and the x-to-z terms from 5.7 (sinks) and 4.4 (drivers) to 1.34 and 1.89,
+on devices whose coefficients are two to three times smaller.
+
+Offset bench results on the changed conveyor (fixed seed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Signed sigma
+     - Worst
+   * - tt
+     - 30
+     - 4.15 mV
+     - 9.51 mV
+   * - ss_cold
+     - 30
+     - 3.82 mV
+     - 7.27 mV
+   * - ff_hot
+     - 30
+     - 4.51 mV
+     - 12.85 mV
+   * - tt, `make offset-long`
+     - 300
+     - 5.56 mV (mean -0.92 mV)
+     - 16.36 mV
+
+The 30-sample runs are `signoff sim signoff/wakebiquad.toml offset --corner
+CORNER` on the committed conveyor before the start-up pull-up of bias_ref was
+changed. The 300-sample run is `make offset-long` (`signoff sim
+signoff/wakebiquad.toml offset --corner tt --samples 300`), after that
+change, which leaves IREF at tt at 9.97 uA. No sample of the 300
+exceeds the specification's 20 mV, and the 300-sample sigma agrees with the
+5.7 mV predicted from the table, while the 30-sample sigmas at 3.8 to 4.5 mV
+sit at the low end of their statistical spread. The row is met at every
+signoff corner, so it leaves the pending list.

@@ -22,3 +22,10 @@ length, Rc and the Miller capacitor settled on four-unit tails, W/L of 10/5
 pairs, a 48 um mirror at L = 1 um, 12 kOhm and 0.29 pF. The bench gives 59
 degrees at 47 MHz at tt. A 0.5 um mirror gave more margin but cost the loop
 gain (see the note on fo).
+
+Later
+-----
+
+The changed conveyor for LP offset uses 0.75 pF with 10 kOhm, set by the
+peaking that the follower showed inside the filter (see the note on follower
+peaking inside the filter). ddcc_loop gives 75.8 degrees at 15.5 MHz at tt.

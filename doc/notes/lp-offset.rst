@@ -1,9 +1,9 @@
 LP offset from x-to-z current mismatch
 ======================================
 
-The offset bench at tt (30 samples, fixed seed) gives a signed LP offset
-sigma of 23 mV, and 12 of the 30 samples exceed the specification's 20 mV.
-This is open.
+With the first conveyor the offset bench at tt (30 samples, fixed seed) gave
+a signed LP offset sigma of 23 mV, and 12 of the 30 samples exceeded the
+specification's 20 mV.
 
 Cause
 -----
@@ -15,10 +15,12 @@ both near moderate inversion, so each carries about 1% of current mismatch
 sigma, roughly 0.7 to 1 uA of Ios a conveyor, against the 0.3 uA budget. The
 pairs' own offset (about 1.6 mV a conveyor) is a small part.
 
-Planned fix
------------
+Fix
+---
 
-Sinks and drivers need lower gm/I and more area: sink units of longer L with
-the VBN diode and tails to match, and longer drivers. Both move the first
-stage's load and the x-node capacitance, so fo and the phase margin are closed
-again with them when the corners and mismatch are closed.
+Longer sinks and drivers alone did not reach the limit (LP offset record,
+attempts 1 to 3). The conveyor was changed instead (conveyor offset design
+note): the x and z currents are now set by degenerated nfet_01v8 drivers and
+pfet_01v8 standing sources, and the mirror is degenerated and cascoded. The
+offset bench now meets the row at every signoff corner, with the figures in
+the LP offset record.

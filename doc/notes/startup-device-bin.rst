@@ -9,6 +9,7 @@ outside the range that it was fitted for.
 Fix
 ---
 
-The pull-up is now 0.42/8, which passes the check, is still far weaker than
-the device that pulls the node down once the core runs, and leaves RUN 10 to
-17 ns after release over the corners (startup bench).
+The pull-up is now 0.42/8, which passes the check and leaves RUN 10 to 17 ns
+after release over the signoff corners (startup bench). One such device
+turned out to be as strong as the pull-down at 1.98 V and -40 C. Two of them
+now sit in series (see the note on RUN held half-way).

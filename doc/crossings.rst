@@ -1,0 +1,273 @@
+Crossings
+=========
+
+The signoff corners pair slow transistors with high passives, cold and low
+supply (ss_cold), and fast ones with low passives, hot and high supply
+(ff_hot). The crossings below take the other combinations that the
+specification's ranges allow. `make crossings` runs the shortest benches
+(ac, ddcc_loop, startup, release and wake, whose last run is the tone-off
+READY run) once at each, outside CI, with the configuration
+signoff/crossings/wakebiquad.toml. The figures are from that run on
+2026-12-25, on the schematic, after the start-up pull-up of bias_ref was
+changed (see the note on RUN held half-way). The ac figures of the first
+case, including hp_peak, are from a second ac run at the same settings, made
+after the hp_peak figure was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Devices, temperature, supply, passives
+     - Command
+   * - ss_m40c_1v98
+     - ss, -40 C, 1.98 V, high
+     - `signoff sim signoff/crossings/wakebiquad.toml ac ddcc_loop startup release wake --corner ss_cold --at vdd=1.98`
+   * - ff_85c_1v62
+     - ff, 85 C, 1.62 V, low
+     - `... --corner ff_hot --at vdd=1.62`
+   * - ff_m40c_1v62
+     - ff, -40 C, 1.62 V, low
+     - `... --corner ff_hot --at temp=-40 --at vdd=1.62`
+   * - ff_m40c_1v98
+     - ff, -40 C, 1.98 V, low
+     - `... --corner ff_hot --at temp=-40`
+   * - ss_85c_1v62
+     - ss, 85 C, 1.62 V, high
+     - `... --corner ss_cold --at temp=85`
+   * - ss_low_rc
+     - ss, 27 C, 1.8 V, low
+     - `... --corner ss_low_rc`
+   * - ff_high_rc
+     - ff, 27 C, 1.8 V, high
+     - `... --corner ff_high_rc`
+
+Results
+-------
+
+Figures that miss a row are marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_m40c_1v98
+     - ff_85c_1v62
+     - ff_m40c_1v62
+     - ff_m40c_1v98
+     - ss_85c_1v62
+     - ss_low_rc
+     - ff_high_rc
+   * - fo, MHz (fo, 1.19 to 1.99)
+     - 1.238
+     - 1.986
+     - 2.063 *
+     - 2.052 *
+     - 1.192
+     - 2.034 *
+     - 1.205
+   * - Q (q, 0.85 to 1.2)
+     - 0.972
+     - 0.989
+     - 0.972
+     - 0.973
+     - 0.987
+     - 0.975
+     - 0.991
+   * - BP peak, dB (bp_peak, -1 to 1)
+     - -0.74
+     - -0.31
+     - -0.60
+     - -0.66
+     - -0.47
+     - -0.59
+     - -0.46
+   * - LP at fo/10, dB (lp_pass, -1 to 1)
+     - -0.11
+     - -0.19
+     - -0.16
+     - -0.15
+     - -0.13
+     - -0.16
+     - -0.11
+   * - LP at 10 fo, dB (lp_stop, at most -30)
+     - -35.2
+     - -33.9
+     - -33.0
+     - -34.1
+     - -36.7
+     - -33.8
+     - -36.9
+   * - HP at 10 fo, dB (hp_pass, -1 to 1, judged at tt)
+     - -1.02
+     - +1.32
+     - +1.55
+     - +0.66
+     - -0.72
+     - +0.85
+     - -0.74
+   * - HP at fo/10, dB (hp_stop, at most -30)
+     - -54.8
+     - -49.3
+     - -50.2
+     - -50.5
+     - -50.8
+     - -50.1
+     - -53.6
+   * - HP peak above 3 fo, dB (hp_peak, at most 2.3)
+     - 1.26
+     - 1.39
+     - 3.55 *
+     - 3.40 *
+     - -0.36
+     - 2.55 *
+     - -0.30
+   * - Follower phase margin, deg (ddcc_pm, at least 45)
+     - 79.5
+     - 71.0
+     - 68.8
+     - 70.6
+     - 78.6
+     - 70.8
+     - 79.1
+   * - Follower unity-gain frequency, MHz
+     - 16.9
+     - 14.9
+     - 19.4
+     - 21.7
+     - 11.5
+     - 19.9
+     - 12.3
+   * - Pair gain kept at 150 mV
+     - 0.73
+     - 0.92
+     - 0.77
+     - 0.77
+     - 0.90
+     - 0.88
+     - 0.81
+   * - Least Vds - Vdsat, mV (ddcc_headroom, at least 0)
+     - 76.8
+     - -14.5 *
+     - 31.3
+     - 76.0
+     - 11.4
+     - 51.2
+     - 25.5
+   * - IREF, uA (ref_op and ref_ramp, at least 3)
+     - 8.12
+     - 12.55
+     - 9.29
+     - 10.25
+     - 9.60
+     - 13.94
+     - 7.61
+   * - RUN after release, ns
+     - 10.0
+     - 11.5
+     - 11.9
+     - 8.1
+     - 14.6
+     - 14.4
+     - 11.1
+   * - z hold ends, us
+     - 0.41
+     - 0.30
+     - 0.29
+     - 0.26
+     - 0.49
+     - 0.27
+     - 0.46
+   * - A and LP kick, mV (release_kick, at most 10)
+     - 1.4
+     - 5.9
+     - 15.9 *
+     - 1.7
+     - 4.3
+     - 5.0
+     - 2.4
+   * - READY, us (wake_ready, at most 2.5)
+     - 1.16
+     - 0.75
+     - 0.83
+     - 0.73
+     - 1.21
+     - 0.74
+     - 1.17
+   * - READY after bias settled, us (ready_after_bias, at least 0)
+     - 0.45
+     - 0.39
+     - 0.35
+     - 0.28
+     - 0.59
+     - 0.32
+     - 0.50
+   * - READY faults (ready_every_wake, none)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - BP settled, us (wake_bp, at most 2.5)
+     - 1.60
+     - 1.01
+     - 0.85
+     - 1.00
+     - 1.45
+     - 1.00
+     - 1.61
+   * - Later of the two, us (wake_fast, stretch, at most 1.5)
+     - 1.60 *
+     - 1.01
+     - 0.85
+     - 1.00
+     - 1.45
+     - 1.00
+     - 1.61 *
+
+The specification's hp_pass row is judged at typical only, so the HP gain at
+10 fo is recorded here and not counted as a miss. It follows the same
+follower peaking as hp_peak.
+
+Misses
+------
+
+Each miss below is listed in signoff/pending with its figure.
+
+- fo at ff, -40 C (2.063 MHz at 1.62 V, 2.052 MHz at 1.98 V) and at
+  ss_low_rc (2.034 MHz). The low passive corner puts fo over 1.99 MHz below
+  roughly 60 to 80 C, because res_high_po rises with temperature
+  and the MIM has no temperature coefficient. The high passive corner at
+  85 C sits 0.2% above the lower limit (ss_85c_1v62), so the typical fo
+  cannot move down without that case failing instead. The spread from
+  1.192 to 2.063 MHz (1.73) exceeds the window (1.67). The switched
+  resistor bank is the fix.
+- hp_peak at ff, -40 C (3.55 and 3.40 dB) and at ss_low_rc (2.55 dB). The
+  peak sits near 30 MHz (24 MHz at the signoff corners), where the follower
+  of the first conveyor couples back into node D through the pair's Cgs
+  (see the note on follower peaking inside the filter). Fast cold devices
+  raise the follower's unity-gain frequency to 19 to 22 MHz, closer to that
+  resonance. More Miller capacitance would damp it but pulls fo down at the
+  slow hot corner, which has no room left.
+- ddcc_headroom at ff, 85 C and 1.62 V (-14.5 mV). With y at VCM + 0.1 V
+  the second input pair (y3 and x) has Vds = 0.31 V against a Vdsat of
+  0.32 V (operating point of the ddcc_loop deck). The pair's Vds is
+  I Rq from the cascode replica, which the low resistor corner shrinks,
+  and the replica's pfet_01v8_lvt source, with its Vsd of 0.38 V at 1.62 V
+  against a Vdsat of 0.36 V, loses 6% of its current. The pair's W/L of 2
+  is held by the linearity at ss_cold (0.73 of the gain kept at 150 mV at
+  ss, -40 C, 1.98 V), so a wider pair is not free. The filter rows at this
+  crossing are all met.
+- release_kick at ff, -40 C and 1.62 V (15.9 mV). IREF is 9.3 uA there, so
+  the bias lines settle slowly, while the low passives shorten the z hold
+  to 0.29 us. The hold ends before the lines are within 2% (the case K4 of
+  the design review), and part of the kick returns. BP still settles in
+  0.85 us.
+- wake_fast, a stretch row, at ss, -40 C, 1.98 V (1.60 us) and at
+  ff_high_rc (1.61 us). Both have high passives, so fo is near its lowest
+  and the filter's own settling sets the time. The wake_bp row (2.5 us) is
+  met with 0.9 us to spare.
+
+Every other figure meets its row, and READY rises after every release in
+every case.
