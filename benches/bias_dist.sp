@@ -33,8 +33,15 @@ XMS ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9
 XMK nd vbnc ns 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rnd vload nd 40k
 XMPS ps vbp vload vload sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPK pdr vbpc ps vload sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rpdr pdr 0 40k
+rps ps 0 40k
+
+* MIRROR UNIT ON VBPC
+* A quarter of a conveyor's diode side: degenerated mirror device and its
+* cascode, fed by one unit sink.
+XRMU vload ms 0 sky130_fd_pr__res_high_po W=1.41 L=64.0
+XMPM md mg ms vload sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMPK mg vbpc md vload sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMSM mg vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * READY_DET REPLICA DIODE
 virpl vload irs 0
@@ -43,7 +50,9 @@ XMD irpl irpl irs vload sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 
 .control
 set num_threads=1
 save i(vsup) i(virpl) v(vdd) v(vbn) v(vbnc) v(vbp) v(vbpc) v(xdut.bst) v(ns) v(ps)
-save @m.xms.msky130_fd_pr__nfet_01v8[vdsat] @m.xmps.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(ms) v(md) v(mg)
+save @m.xms.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmpm.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xmpk.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 0.5n 3u 0 1n
 
 let release = 0.5e-6
@@ -102,11 +111,14 @@ else
   echo "idd_ua failed"
 end
 let vdsat_n = @m.xms.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_p = @m.xmps.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let nsink_margin_mv = (v(ns)[last] - abs(vdsat_n[last])) * 1e3
-let psrc_margin_mv = (vsupply - v(ps)[last] - abs(vdsat_p[last])) * 1e3
 echo "nsink_margin_mv = $&nsink_margin_mv"
-echo "psrc_margin_mv = $&psrc_margin_mv"
+let vdsat_m = @m.xmpm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat_k = @m.xmpk.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let mirror_margin_mv = (v(ms)[last] - v(md)[last] - abs(vdsat_m[last])) * 1e3
+let mirror_cascode_margin_mv = (v(md)[last] - v(mg)[last] - abs(vdsat_k[last])) * 1e3
+echo "mirror_margin_mv = $&mirror_margin_mv"
+echo "mirror_cascode_margin_mv = $&mirror_cascode_margin_mv"
 let irpl_ua = i(virpl)[last] * 1e6
 echo "irpl_ua = $&irpl_ua"
 

@@ -66,8 +66,12 @@ ep1d p1d 0 xd1.m1 0 1
 ep2d p2d 0 xd1.m2 0 1
 XMR1 p1d qm p1s vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4
 XMR2 p2d qm p2s vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4
-XKR1 qm vbpc p1d vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4
-XKR2 qo vbpc p2d vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4
+XKR1 qm vbpc p1d vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=4
+XKR2 qo vbpc p2d vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=4
+et1d t1d 0 xd1.tail1 0 1
+et2d t2d 0 xd1.tail2 0 1
+XTR1 t1d vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=10
+XTR2 t2d vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=10
 
 * PORT FIGURES
 * x and z each return to VCM through a 0 V source, so their currents can be read.
@@ -157,13 +161,23 @@ alter vy21 dc = $centre
 alter vy31 dc = $centre
 alter vy31 acmag = 0
 
-* headroom of pairs, cascodes and mirror, y3 at VCM plus and minus 0.1 V
+* headroom of tails, pairs, cascodes and mirror
+* y3 at VCM plus 0.1 V, then minus 0.1 V, then y1 at VCM plus 0.1 V. x
+* follows each step and sources or sinks 10 uA into its resistor.
 * Each margin is a Vds from node voltages less the Vdsat of its replica.
 set worst = 10
-foreach level $up $down
-  alter vy31 dc = $level
+foreach case 1 2 3
+  alter vy11 dc = $centre
+  alter vy31 dc = $up
+  if $case eq 2
+    alter vy31 dc = $down
+  end
+  if $case eq 3
+    alter vy11 dc = $up
+    alter vy31 dc = $centre
+  end
   op
-  let margin = vector(12)
+  let margin = vector(14)
   let margin[0] = v(xd1.p1) - v(xd1.tail1) - @m.xpr1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let margin[1] = v(xd1.p2) - v(xd1.tail1) - @m.xpr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let margin[2] = v(xd1.p3) - v(xd1.tail2) - @m.xpr3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -176,12 +190,15 @@ foreach level $up $down
   let margin[9] = v(xd1.sm2) - v(xd1.m2) - abs(@m.xmr2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let margin[10] = v(xd1.m1) - v(xd1.mir) - abs(@m.xkr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let margin[11] = v(xd1.m2) - v(xd1.out) - abs(@m.xkr2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[12] = v(xd1.tail1) - @m.xtr1.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin[13] = v(xd1.tail2) - @m.xtr2.msky130_fd_pr__nfet_01v8[vdsat]
   print margin
   let least = vecmin(margin)
   if least < $worst
     set worst = "$&least"
   end
 end
+alter vy11 dc = $centre
 alter vy31 dc = $centre
 let vds_margin_mv = 1000*$worst
 echo "vds_margin_mv = $&vds_margin_mv"

@@ -12,7 +12,7 @@ pairs (W/L 10/5) into one PMOS mirror, with y3 free.
 Design
 ------
 
-- x and z currents. Each stage is an nfet_01v8 driver (W/L 24/2, 4 mV um)
+- x and z currents. Each stage is an nfet_01v8 driver (W/L 24/2, 3.36 mV um)
   with 2.5 kOhm of source degeneration, cascoded by VBNC, under a pfet_01v8
   standing source (W/L 80/2) with 4 kOhm. Both standing sources hang on one
   local diode, so only the two sources, the two drivers and their four
@@ -141,6 +141,9 @@ The .noise of the whole macro at tt (VIN1 to BP, 10 kHz to 10 MHz, noise
 bench) gives 221.5 uVrms and 85.8 nV per root Hz at 1 MHz, against 337.5 uV
 and 187.5 nV per root Hz for the first circuit.
 
-ddcc_loop gives 75.8, 76.7 and 72.6 degrees of follower margin at tt,
-ss_cold and ff_hot, and a least Vds - Vdsat of 51.4, 40.0 and 19.3 mV. The
-crossings outside CI and their misses are in the Crossings record.
+ddcc_loop gives 75.8, 76.7 and 72.5 degrees of follower margin at tt,
+ss_cold and ff_hot. Its headroom figure now also covers the tails and a
+differential input, and the VBPC replica was redrawn as a quarter of the
+mirror's diode side (see the notes on headroom bench points and mirror
+cascode headroom). The crossings outside CI and their misses are in the
+Crossings record.

@@ -59,26 +59,26 @@ Figures that miss a row are marked with an asterisk.
      - ff_high_rc
    * - fo, MHz (fo, 1.19 to 1.99)
      - 1.238
-     - 1.986
-     - 2.063 *
-     - 2.052 *
+     - 1.983
+     - 2.062 *
+     - 2.051 *
      - 1.192
      - 2.034 *
-     - 1.205
+     - 1.204
    * - Q (q, 0.85 to 1.2)
      - 0.972
      - 0.989
-     - 0.972
+     - 0.973
      - 0.973
      - 0.987
      - 0.975
      - 0.991
    * - BP peak, dB (bp_peak, -1 to 1)
      - -0.74
-     - -0.31
+     - -0.32
      - -0.60
-     - -0.66
-     - -0.47
+     - -0.67
+     - -0.46
      - -0.59
      - -0.46
    * - LP at fo/10, dB (lp_pass, -1 to 1)
@@ -91,20 +91,20 @@ Figures that miss a row are marked with an asterisk.
      - -0.11
    * - LP at 10 fo, dB (lp_stop, at most -30)
      - -35.2
-     - -33.9
-     - -33.0
-     - -34.1
-     - -36.7
-     - -33.8
-     - -36.9
+     - -33.7
+     - -32.9
+     - -34.0
+     - -36.6
+     - -33.6
+     - -36.8
    * - HP at 10 fo, dB (hp_pass, -1 to 1, judged at tt)
-     - -1.02
-     - +1.32
-     - +1.55
-     - +0.66
-     - -0.72
-     - +0.85
-     - -0.74
+     - -1.01
+     - +1.39
+     - +1.64
+     - +0.70
+     - -0.67
+     - +0.92
+     - -0.71
    * - HP at fo/10, dB (hp_stop, at most -30)
      - -54.8
      - -49.3
@@ -114,29 +114,29 @@ Figures that miss a row are marked with an asterisk.
      - -50.1
      - -53.6
    * - HP peak above 3 fo, dB (hp_peak, at most 2.3)
-     - 1.26
-     - 1.39
-     - 3.55 *
-     - 3.40 *
-     - -0.36
-     - 2.55 *
-     - -0.30
+     - 1.29
+     - 1.46
+     - 3.64 *
+     - 3.52 *
+     - -0.35
+     - 2.65 *
+     - -0.22
    * - Follower phase margin, deg (ddcc_pm, at least 45)
-     - 79.5
-     - 71.0
-     - 68.8
-     - 70.6
-     - 78.6
+     - 79.3
      - 70.8
-     - 79.1
+     - 68.5
+     - 70.2
+     - 78.3
+     - 70.4
+     - 78.8
    * - Follower unity-gain frequency, MHz
      - 16.9
      - 14.9
-     - 19.4
-     - 21.7
-     - 11.5
+     - 19.3
+     - 21.8
+     - 11.4
      - 19.9
-     - 12.3
+     - 12.4
    * - Pair gain kept at 150 mV
      - 0.73
      - 0.92
@@ -146,13 +146,13 @@ Figures that miss a row are marked with an asterisk.
      - 0.88
      - 0.81
    * - Least Vds - Vdsat, mV (ddcc_headroom, at least 0)
-     - 76.8
-     - -14.5 *
-     - 31.3
-     - 76.0
-     - 11.4
-     - 51.2
-     - 25.5
+     - 45.6
+     - -52.0 *
+     - -12.7 *
+     - 30.7
+     - -29.0 *
+     - -30.0 *
+     - 7.9
    * - IREF, uA (ref_op and ref_ramp, at least 3)
      - 8.12
      - 12.55
@@ -178,13 +178,13 @@ Figures that miss a row are marked with an asterisk.
      - 0.27
      - 0.46
    * - A and LP kick, mV (release_kick, at most 10)
-     - 1.4
-     - 5.9
-     - 15.9 *
      - 1.7
-     - 4.3
-     - 5.0
-     - 2.4
+     - 5.6
+     - 14.2 *
+     - 2.6
+     - 3.9
+     - 4.7
+     - 3.7
    * - READY, us (wake_ready, at most 2.5)
      - 1.16
      - 0.75
@@ -235,31 +235,31 @@ Misses
 
 Each miss below is listed in signoff/pending with its figure.
 
-- fo at ff, -40 C (2.063 MHz at 1.62 V, 2.052 MHz at 1.98 V) and at
+- fo at ff, -40 C (2.062 MHz at 1.62 V, 2.051 MHz at 1.98 V) and at
   ss_low_rc (2.034 MHz). The low passive corner puts fo over 1.99 MHz below
-  roughly 60 to 80 C, because res_high_po rises with temperature
-  and the MIM has no temperature coefficient. The high passive corner at
-  85 C sits 0.2% above the lower limit (ss_85c_1v62), so the typical fo
-  cannot move down without that case failing instead. The spread from
-  1.192 to 2.063 MHz (1.73) exceeds the window (1.67). The switched
-  resistor bank is the fix.
-- hp_peak at ff, -40 C (3.55 and 3.40 dB) and at ss_low_rc (2.55 dB). The
+  roughly 60 to 80 C, because res_high_po rises with temperature and the
+  MIM has no temperature coefficient. The high passive corner at 85 C sits
+  0.2% above the lower limit (ss_85c_1v62), so the typical fo cannot move
+  down without that case failing instead. The spread from 1.192 to
+  2.062 MHz (1.73) exceeds the window (1.67). The switched resistor bank is
+  the fix.
+- hp_peak at ff, -40 C (3.64 and 3.52 dB) and at ss_low_rc (2.65 dB). The
   peak sits near 30 MHz (24 MHz at the signoff corners), where the follower
   of the first conveyor couples back into node D through the pair's Cgs
   (see the note on follower peaking inside the filter). Fast cold devices
   raise the follower's unity-gain frequency to 19 to 22 MHz, closer to that
   resonance. More Miller capacitance would damp it but pulls fo down at the
   slow hot corner, which has no room left.
-- ddcc_headroom at ff, 85 C and 1.62 V (-14.5 mV). With y at VCM + 0.1 V
-  the second input pair (y3 and x) has Vds = 0.31 V against a Vdsat of
-  0.32 V (operating point of the ddcc_loop deck). The pair's Vds is
-  I Rq from the cascode replica, which the low resistor corner shrinks,
-  and the replica's pfet_01v8_lvt source, with its Vsd of 0.38 V at 1.62 V
-  against a Vdsat of 0.36 V, loses 6% of its current. The pair's W/L of 2
-  is held by the linearity at ss_cold (0.73 of the gain kept at 150 mV at
-  ss, -40 C, 1.98 V), so a wider pair is not free. The filter rows at this
-  crossing are all met.
-- release_kick at ff, -40 C and 1.62 V (15.9 mV). IREF is 9.3 uA there, so
+- ddcc_headroom at ff, 85 C, 1.62 V (-52.0 mV), ff, -40 C, 1.62 V
+  (-12.7 mV) and ss, 85 C, 1.62 V (-29.0 mV), each at the bench's
+  differential point (y1 at VCM + 0.1 V), where the pair device with the
+  larger current sits below its Vdsat, and at ss_low_rc (-30.0 mV), where
+  the second tail loses its Vds with y3 at VCM - 0.1 V. At 1.62 V the
+  pair's Vds, which is I Rq from the cascode replica, shrinks with the low
+  resistor corner, and the replica's pfet_01v8_lvt source loses part of its
+  current. The pair's W/L of 2 is held by the linearity at ss_cold, so a
+  wider pair is not free. The filter rows at these crossings are met.
+- release_kick at ff, -40 C and 1.62 V (14.2 mV). IREF is 9.3 uA there, so
   the bias lines settle slowly, while the low passives shorten the z hold
   to 0.29 us. The hold ends before the lines are within 2% (the case K4 of
   the design review), and part of the kick returns. BP still settles in

@@ -6,7 +6,11 @@ specification and the plan and tried to break it with worked cases. A second
 reading of the plan added C1 to C3. K1 and K2 came from a review of the
 conveyor clamps, made by a reviewer who saw only the specification and the
 plan with the clamps drawn to the gated rail. K3 to K6 came from a second such
-review of the delayed z-hold release. Each case below is kept with the fix that
+review of the delayed z-hold release. N1 to N4 came from a review of the
+changed plan after the first circuit, and V1 to V5 from a review of the
+changed conveyor, by a reviewer who saw only the specification, the conveyor
+offset design note and the conveyor netlist and worked its cases by hand.
+Each case below is kept with the fix that
 the design carries and the bench or run that shows it. Where the run is not
 built yet, the row says which part will carry it.
 
@@ -33,10 +37,10 @@ built yet, the row says which part will carry it.
        2.01 to 2.03 MHz, above the 1.99 MHz limit, and follower lag and finite
        Rz raise it further.
      - Blocks fo at ff_hot
-     - Typical fo is pulled down to 1.50 to 1.53 MHz by the compensation
+     - Typical fo is pulled down to about 1.54 MHz by the compensation
        capacitor at each x node, whose current is copied into z, so the
        pull-down tracks the MIM corner.
-     - ac at ss_cold and ff_hot. The crossing corners are run once outside CI.
+     - ac at ss_cold and ff_hot. The crossings are run once outside CI (N1).
    * - R3
      - In power-down the x nodes sit at VCM through the resistors while the
        driver gates float. A 1 mV follower offset left on would source 0.2 uA
@@ -55,9 +59,10 @@ built yet, the row says which part will carry it.
      - Risks lp_offset and ddcc_pm
      - Budget 1.5 mV of y-to-x offset sigma and 0.3 uA of current mismatch
        sigma, about 6 mV at LP in all.
-     - offset with 30 samples, ddcc_loop at ss_cold. The offset row is
-       still unmet (61 mV worst), because the pfet_01v8_lvt mismatch is
-       nearly twice the budget's figure, and stands in the pending list.
+     - offset with 30 samples, ddcc_loop at ss_cold. The first conveyor
+       missed the row (61 mV worst), because the pfet_01v8_lvt mismatch is
+       nearly twice the budget's figure. The changed conveyor sets the x and
+       z currents with nfet_01v8 and pfet_01v8 devices and meets it (N3).
    * - R5
      - DDCC1's pairs carry about 146 mV peak at fo in the slow corner, where
        the constant-gm bias halves their current. A pair at W/L of 5 keeps a
@@ -182,7 +187,9 @@ built yet, the row says which part will carry it.
      - Minor
      - None taken. With no hold at all the kick is 128 mV at ff_hot and every
        wake row is still met, so a partial kick costs little.
-     - Not run. The crossing corners are outside the signoff corners.
+     - `make crossings`. At ss devices with low passives the kick is 4.7 mV,
+       but at ff, -40 C and 1.62 V it is 14.2 mV, over the project's 10 mV,
+       and stands in the pending list. BP settles in 0.85 us there.
    * - K5
      - READY flags a settled bias, not a settled filter. READY comes 0.92 us
        after release at tt, while BP can take up to 1.06 us there.
@@ -199,3 +206,85 @@ built yet, the row says which part will carry it.
      - The README asks for PD high for at least 50 ns and while the supply
        ramps. wake_ctrl keeps PD high for at least 0.5 us and from reset.
      - wake, second run, with 50 ns PD pulses.
+   * - N1
+     - res_high_po rises with temperature and the MIM has no temperature
+       coefficient, so ff at -40 C with low passives and ss at 85 C with high
+       ones spread 1.74 to 1 in fo against the window's 1.67. One of them
+       fails whatever the typical aim.
+     - Risks fo at a crossing
+     - Both temperature crossings are run. The typical fo is kept where the
+       slow hot one passes (1.192 MHz). The fast cold one fails (2.062 MHz),
+       as does ss with low passives at 27 C (2.034 MHz), and both are listed
+       until the switched resistor bank is built.
+     - `make crossings` and the Crossings record.
+   * - N2
+     - ddcc_loop read Vds and Vdsat through device probes inside ddcc, which
+       fail once ddcc is an extracted netlist with renumbered devices.
+     - Blocks ddcc_pm once ddcc is drawn
+     - Margins are node voltages less the Vdsat of a replica device in the
+       bench that copies the terminal voltages of the device it stands for.
+       The nodes that the bench probes will be labelled in the layout.
+     - ddcc_loop at every corner. The run on the extracted conveyor comes
+       with the layout.
+   * - N3
+     - With no x-to-z mismatch, the undegenerated mirror alone gave 10 mV of
+       LP sigma, above the 7 mV aim.
+     - Blocks lp_offset
+     - The mirror is degenerated (gm R of 1.4) and cascoded. Its measured
+       term fell 2.7 times, and the whole table predicts 5.7 mV.
+     - offset with 30 samples at tt in CI, and at ss_cold and ff_hot with
+       `signoff sim`, `make offset-long` (300 samples, 5.56 mV), and the
+       sensitivity table in the LP offset record.
+   * - N4
+     - Drawing ddcc before the change for LP offset would have drawn the
+       devices that the change replaced.
+     - Wastes a step
+     - The conveyor was changed and closed on the schematic at every corner,
+       then the crossings were run. The layout follows.
+     - Order of work.
+   * - V1
+     - With y1 at VCM + 0.1 V, x sourcing 10 uA and the pairs' common mode
+       50 mV up, the out-side pair cascodes (XQ1, XQ3) were estimated at
+       -62 mV at ff_hot.
+     - Risks thd
+     - ddcc_loop now also takes its margins at that point. XQ1 and XQ3 keep
+       70 and 63 mV at ff_hot, because the 32 mV quoted in the design note
+       was taken with y3 at VCM + 0.1 V, where the second pair's common mode
+       is already 100 mV up. The same point leaves the pair device with the
+       larger current at its Vdsat (-4 to +16 mV), which is listed with the
+       ddcc_headroom row.
+     - ddcc_loop at every corner, and thd (at most 0.87% at ff_hot).
+   * - V2
+     - A signed sigma of 7 mV leaves the worst of 30 samples over 20 mV about
+       one run in ten.
+     - Risks lp_offset
+     - None further. The 300-sample sigma is 5.56 mV with a mean of
+       -0.92 mV, which puts a 30-sample run over 20 mV about one time in 90.
+     - offset at every corner, and `make offset-long`.
+   * - V3
+     - The tails were missing from the headroom list, and at y = VCM - 0.1 V
+       the tail is the device that loses its Vds.
+     - Risks thd
+     - ddcc_loop now includes both tails. They keep 76 mV at ss_cold but
+       fall to -14 mV at ff_hot with y3 at VCM - 0.1 V, where the hot tail's
+       Vdsat is largest. A wider tail needs a wider VBN unit in every block
+       and a slower VBN line, so the row stands in the pending list.
+     - ddcc_loop at every corner (ddcc_headroom), and thd.
+   * - V4
+     - z copies the whole driver current, Miller current included, so each
+       integrator carries a feedthrough of Cc/C (about 0.077) that a model
+       with tracking errors alone cannot follow, and fo may move by up to
+       4%.
+     - Risks model_fo
+     - The model will carry each conveyor's x-to-z admittance sCc, with Cc
+       from the netlist, and is compared at R1 of 2 and 10 kOhm.
+     - The model bench (not built yet, listed as pending).
+   * - V5
+     - Netlist comments gave 0.14 V for 3.75 kOhm at 40 uA, a gm R of 1.5
+       with a 2.5 times cut, three driver gates on out, and 4 mV um for
+       nfet_01v8.
+     - Minor
+     - Corrected to 0.15 V, 1.4 and 2.7 times (measured), two gates and
+       3.4 mV um.
+     - Read against the netlist.
+

@@ -31,9 +31,9 @@ XMPP VBP VBP VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 p
 
 * VBPC LINE
 XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMPQT VBPC VBPC PQS VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode replica
-XMPQB PQS VBPC SQU VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; sets source Vsd
-XRPQ VDDG SQU VSS sky130_fd_pr__res_high_po W=1.41 L=20.5  ; 5 kOhm, set for mirror cascode room at ff_hot
+XMPQT VBPC VBPC PQS VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  ; mirror cascode at a quarter of its current
+XMPQB PQS VBPC SQU VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; in triode, sets the mirror's Vsd
+XRPQ VDDG SQU VSS sky130_fd_pr__res_high_po W=1.41 L=64.0  ; 15 kOhm, the mirror's 0.15 V drop at a quarter of its current
 
 * BOOST WINDOW
 * CAPN is emptied at once in PD, so a short PD pulse still gives a full window.
@@ -73,9 +73,9 @@ XMSPP SPP BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 
 
 XMNQB VBPC VBN SNQ VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMSNQ SNQ BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMPQTB VBPC VBPC PQSB VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMPQBB PQSB VBPC SPQR VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XRPQB SPQ SPQR VSS sky130_fd_pr__res_high_po W=1.41 L=7.8
+XMPQTB VBPC VBPC PQSB VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=8 ad=6.96 as=7.83 pd=55.74 ps=62.7
+XMPQBB PQSB VBPC SPQR VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XRPQB SPQ SPQR VSS sky130_fd_pr__res_high_po W=1.41 L=15.1
 XMSPQ SPQ BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * REPLICA SINK
