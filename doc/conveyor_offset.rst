@@ -128,9 +128,9 @@ tt).
 As built
 --------
 
-The offset bench gives a signed LP sigma of 4.15, 3.82 and 4.51 mV over 30
-samples at tt, ss_cold and ff_hot, and 5.56 mV over 300 samples at tt
-(`make offset-long`), with the worst at 16.4 mV. The 1 mV and 1% steps of
+The offset bench gives a signed LP sigma of 6.21, 5.91 and 6.62 mV over 30
+samples at tt, ss_cold and ff_hot, and 5.48 mV over 300 samples at tt
+(`make offset-long`), with the worst at 17.0 mV. The 1 mV and 1% steps of
 each device class, the measured counterpart of the table above, are in the
 LP offset record. The measured shifts are 10 to 25% below the hand
 estimates, and they predict about 5.7 mV, close to the 300-sample figure.
@@ -138,10 +138,10 @@ The resistors' own mismatch is part of every run, because the kit's
 mismatch run varies each res_high_po by 2.06% um over sqrt(W L).
 
 The .noise of the whole macro at tt (VIN1 to BP, 10 kHz to 10 MHz, noise
-bench) gives 221.5 uVrms and 85.8 nV per root Hz at 1 MHz, against 337.5 uV
+bench) gives 219.8 uVrms and 86.0 nV per root Hz at 1 MHz, against 337.5 uV
 and 187.5 nV per root Hz for the first circuit.
 
-ddcc_loop gives 75.8, 76.7 and 72.5 degrees of follower margin at tt,
+ddcc_loop gives 75.5, 76.5 and 72.4 degrees of follower margin at tt,
 ss_cold and ff_hot. Its headroom figure now also covers the tails and a
 differential input, and the VBPC replica was redrawn as a quarter of the
 mirror's diode side (see the notes on headroom bench points and mirror

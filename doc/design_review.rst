@@ -233,7 +233,7 @@ built yet, the row says which part will carry it.
      - The mirror is degenerated (gm R of 1.4) and cascoded. Its measured
        term fell 2.7 times, and the whole table predicts 5.7 mV.
      - offset with 30 samples at tt in CI, and at ss_cold and ff_hot with
-       `signoff sim`, `make offset-long` (300 samples, 5.56 mV), and the
+       `signoff sim`, `make offset-long` (300 samples, 5.48 mV), and the
        sensitivity table in the LP offset record.
    * - N4
      - Drawing ddcc before the change for LP offset would have drawn the
@@ -258,8 +258,8 @@ built yet, the row says which part will carry it.
      - A signed sigma of 7 mV leaves the worst of 30 samples over 20 mV about
        one run in ten.
      - Risks lp_offset
-     - None further. The 300-sample sigma is 5.56 mV with a mean of
-       -0.92 mV, which puts a 30-sample run over 20 mV about one time in 90.
+     - None further. The 300-sample sigma is 5.48 mV with a mean of
+       -1.34 mV, which puts a 30-sample run over 20 mV about one time in 90.
      - offset at every corner, and `make offset-long`.
    * - V3
      - The tails were missing from the headroom list, and at y = VCM - 0.1 V

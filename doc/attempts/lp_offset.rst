@@ -145,30 +145,37 @@ Offset bench results on the changed conveyor (fixed seed):
    * - Run
      - Samples
      - Signed sigma
+     - Mean
      - Worst
-   * - tt
+   * - tt, `signoff run` in CI
      - 30
-     - 4.15 mV
-     - 9.51 mV
+     - 6.21 mV
+     - -1.19 mV
+     - 11.85 mV
    * - ss_cold
      - 30
-     - 3.82 mV
-     - 7.27 mV
+     - 5.91 mV
+     - +2.39 mV
+     - 14.63 mV
    * - ff_hot
      - 30
-     - 4.51 mV
-     - 12.85 mV
+     - 6.62 mV
+     - -4.47 mV
+     - 16.57 mV
    * - tt, `make offset-long`
      - 300
-     - 5.56 mV (mean -0.92 mV)
-     - 16.36 mV
+     - 5.48 mV
+     - -1.34 mV
+     - 16.98 mV
 
-The 30-sample runs are `signoff sim signoff/wakebiquad.toml offset --corner
-CORNER` on the committed conveyor before the start-up pull-up of bias_ref was
-changed. The 300-sample run is `make offset-long` (`signoff sim
-signoff/wakebiquad.toml offset --corner tt --samples 300`), after that
-change, which leaves IREF at tt at 9.97 uA. No sample of the 300
-exceeds the specification's 20 mV, and the 300-sample sigma agrees with the
-5.7 mV predicted from the table, while the 30-sample sigmas at 3.8 to 4.5 mV
-sit at the low end of their statistical spread. The row is met at every
-signoff corner, so it leaves the pending list.
+All four runs are on the final circuit of 2026-12-25. The tt row is from
+`signoff run signoff/wakebiquad.toml` as run by .ci/run, the ss_cold and
+ff_hot rows from `signoff sim signoff/wakebiquad.toml offset --corner
+ss_cold,ff_hot`, and the last from `make offset-long` (`signoff sim
+signoff/wakebiquad.toml offset --corner tt --samples 300`). An earlier draw
+on the same conveyor, before the start-up pull-up of bias_ref gained a
+device and so shifted the draw, gave 4.15, 3.82 and 4.51 mV of sigma over 30
+samples. No sample of the 300 exceeds the specification's 20 mV, and the
+300-sample sigma agrees with the 5.7 mV predicted from the table. With that
+spread a 30-sample run exceeds 20 mV about one time in 90. The row is met at
+every signoff corner, so it leaves the pending list.

@@ -17,8 +17,8 @@ Fix
 ---
 
 The Miller capacitor is 0.75 pF with 10 kOhm. The ac bench now gives an HP
-peak of 0.80, 1.34 and 1.33 dB between 3 fo and 100 MHz at tt, ss_cold and
-ff_hot, near 24 MHz. The larger capacitor draws more x-node current into z,
+peak of 0.89, 1.36 and 1.40 dB between 3 fo and 100 MHz at tt, ss_cold and
+ff_hot, near 24 MHz (`signoff run signoff/wakebiquad.toml`, 2026-12-25). The larger capacitor draws more x-node current into z,
 which lowered Q, so R4 went up to 10.8 kOhm. Because the loop bench alone
 misses this, the project row hp_peak now bounds the HP gain between 3 fo and
 100 MHz at 2.3 dB, the closed-loop peak of a loop with the 45 degrees that

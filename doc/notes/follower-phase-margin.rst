@@ -28,4 +28,4 @@ Later
 
 The changed conveyor for LP offset uses 0.75 pF with 10 kOhm, set by the
 peaking that the follower showed inside the filter (see the note on follower
-peaking inside the filter). ddcc_loop gives 75.8 degrees at 15.5 MHz at tt.
+peaking inside the filter). ddcc_loop gives 75.5 degrees at 15.4 MHz at tt.

@@ -1,11 +1,11 @@
 BP excursion just after release
 ===============================
 
-In every tone-on wake run BP rises 154 to 168 mV above VCM between 0.12 and
+In every tone-on wake run BP rises 150 to 172 mV above VCM between 0.12 and
 0.26 us after release, while the z outputs are still held on ZREF. The table
-gives the worst of the four tone phases (wake bench at each corner with
-`signoff sim signoff/wakebiquad.toml wake --corner CORNER`, BP compared with
-its own settled waveform folded from the last 2.5 us of the run).
+gives the worst of the four tone phases (the wake runs of `signoff run
+signoff/wakebiquad.toml` on 2026-12-25, BP compared with its own settled
+waveform folded from the last 2.5 us of the run).
 
 .. list-table::
    :header-rows: 1
@@ -17,21 +17,21 @@ its own settled waveform folded from the last 2.5 us of the run).
      - More than 20 mV off until
      - PDB rises
    * - tt
-     - +162 mV
+     - +168 mV
      - 0.18 us
-     - +248 mV
+     - +254 mV
      - 0.64 us
      - 0.36 us
    * - ss_cold
-     - +155 mV
+     - +151 mV
      - 0.26 us
-     - +217 mV
+     - +215 mV
      - 0.65 us
      - 0.48 us
    * - ff_hot
-     - +168 mV
+     - +172 mV
      - 0.12 us
-     - +253 mV
+     - +256 mV
      - 0.56 us
      - 0.29 us
 

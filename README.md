@@ -47,29 +47,33 @@ One block a file, each a hand-written SPICE subcircuit in spice/. The leaf cells
 
 ## Results
 
-Figures from `signoff run signoff/wakebiquad.toml` on 2026-12-24, on the schematic, except the LP offset at ss_cold and ff_hot, which comes from `signoff sim signoff/wakebiquad.toml offset` at those corners (no layout is drawn yet). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean clone on 2026-12-25, on the schematic (no layout is drawn yet). The LP offset at ss_cold and ff_hot comes from `signoff sim signoff/wakebiquad.toml offset --corner ss_cold,ff_hot` on the same day, since the row's mismatch run is made at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| BP fo | 1.19 to 1.99 MHz | 1.510 | 1.238 | 1.902 |
-| BP Q | 0.85 to 1.2 | 0.953 | 0.946 | 0.957 |
-| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.24 | 0.16 | 0.69 |
-| BP peak gain | -1 to 1 dB | -0.89 | | |
-| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.19, -41.5 | | |
-| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.16, -49.8 | | |
-| PD release to READY | at most 2.5 us | 0.92 | 1.34 | 0.66 |
-| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.06 | 1.29 | 1.02 |
-| READY after the bias is within 5% | at least 0 us | 0.40 | 0.59 | 0.43 |
+| BP fo | 1.19 to 1.99 MHz | 1.537 | 1.243 | 1.960 |
+| BP Q | 0.85 to 1.2 | 0.984 | 0.973 | 0.991 |
+| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.46 | 0.54 | 0.87 |
+| BP peak gain | -1 to 1 dB | -0.52 | | |
+| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.13, -35.8 | | |
+| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.12, -53.4 | | |
+| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | 0.89 | 1.36 | 1.40 |
+| PD release to READY | at most 2.5 us | 0.94 | 1.36 | 0.68 |
+| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.21 | 1.45 | 1.02 |
+| READY after the bias is within 5% | at least 0 us | 0.40 | 0.59 | 0.45 |
 | READY faults over four releases (project row) | none | 0 | 0 | 0 |
-| Later of the two (stretch) | at most 1.5 us | 1.06 | 1.34 | 1.02 |
-| A and LP from VCM after the hold ends (project row) | at most 10 mV | 2.0 | 7.0 | 2.9 |
-| Active supply current | at most 1.6 mA | 0.61 | | |
-| Power-down supply current | at most 100 nA | | | 5.9 |
-| LP offset, 30 mismatch samples | at most 20 mV | 43.3 (unmet) | 45.6 (unmet) | 42.8 (unmet) |
-| DDCC follower phase margin | at least 45 deg | 60.2 | 62.2 | 55.3 |
+| Later of the two (stretch) | at most 1.5 us | 1.21 | 1.45 | 1.02 |
+| A and LP from VCM after the hold ends (project row) | at most 10 mV | 2.3 | 3.7 | 5.6 |
+| IRPL settled after the last bias line (project row) | at least 0 ns | 811 | 1044 | 617 |
+| Active supply current | at most 1.6 mA | 0.69 | | |
+| Power-down supply current | at most 100 nA | | | 6.2 |
+| LP offset, worst of 30 mismatch samples | at most 20 mV | 11.9 | 14.6 | 16.6 |
+| DDCC follower phase margin | at least 45 deg | 75.5 | 76.5 | 72.4 |
+| Least Vds - Vdsat in one conveyor (project row) | at least 0 mV | 6.5 | -4.0 (unmet) | -13.9 (unmet) |
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
+| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 220 | | |
 
-The LP offset misses the specification's 20 mV by more than twice (an earlier draw of the same spread gave 61.1 mV). The x-to-z current mismatch of the low-threshold PMOS drivers and mirror carries most of it, and the record LP offset, in doc/attempts/, gives the analysis and three attempts. The model, wake_ctrl, the layouts and the planted faults are not built yet. Every open item stands in signoff/pending, which CI prints.
+The LP offset's signed sigma is 6.2, 5.9 and 6.6 mV over the 30 samples at tt, ss_cold and ff_hot, and 300 samples at tt (`make offset-long`) are recorded in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The crossings outside the signoff corners, run once with `make crossings`, are in the Crossings record in doc/. Their misses (fo and HP peaking at fast cold devices with low passives, headroom at 1.62 V, the release kick at ff, -40 C and 1.62 V, and the stretch wake time with high passives) stand in signoff/pending, as do the model, wake_ctrl, the layouts and the planted faults, which are not built yet. CI prints that list.
 
 ## Sign-off
 
@@ -80,6 +84,10 @@ The project needs `signoff`, the sign-off command installed with the kit, beside
 | `make sim` | the wake and ac benches at typical, printing their figures |
 | `make bench BENCH=thd CORNER=ss_cold` | one bench at one corner |
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | the shortest benches at the crossings of the corners, once and outside CI |
+| `make offset-long` | the offset bench with 300 mismatch samples at typical, outside CI |
 | `.ci/run` | installs what it uses, prints the pending list and runs `make test` |
+
+Every target that runs a bench or a test first installs numpy and pytest from requirements.txt if they are missing.
 
 The benches are plain ngspice decks in benches/. Each feeds the macro through real source impedances and loads every output with the y input of a biased conveyor of the same design. Their figures are measured by wbq/post.py with the functions of wbq/measure.py, which tests/ checks against signals with known answers.
