@@ -3,7 +3,7 @@ CONFIG := signoff/wakebiquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: deps sim test pytest signoff bench crossings offset-long clean
+.PHONY: deps sim test pytest signoff layout layout-png bench crossings offset-long clean
 
 # Python packages of the measurements, installed only when missing
 deps:
@@ -20,7 +20,28 @@ test: pytest signoff
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps
+# Drawn blocks: each Magic script writes build/layout/CELL.mag and CELL.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@" >&2; exit 1; }
+
+# Generated pictures of the drawn cells for the docs
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	@for gds in $(LAYOUTS); do \
+		cell=$$(basename $$gds .gds); \
+		$(PYTHON_EXE) scripts/layout_png.py $$gds doc/$${cell}_layout.png || exit 1; \
+	done
+
+signoff: deps layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -223,9 +223,8 @@ built yet, the row says which part will carry it.
      - Blocks ddcc_pm once ddcc is drawn
      - Margins are node voltages less the Vdsat of a replica device in the
        bench that copies the terminal voltages of the device it stands for.
-       The nodes that the bench probes will be labelled in the layout.
-     - ddcc_loop at every corner. The run on the extracted conveyor comes
-       with the layout.
+       The nodes that the bench probes are labelled in the layout.
+     - ddcc_loop at every corner on the extracted conveyor.
    * - N3
      - With no x-to-z mismatch, the undegenerated mirror alone gave 10 mV of
        LP sigma, above the 7 mV aim.

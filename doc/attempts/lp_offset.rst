@@ -179,3 +179,11 @@ samples. No sample of the 300 exceeds the specification's 20 mV, and the
 300-sample sigma agrees with the 5.7 mV predicted from the table. With that
 spread a 30-sample run exceeds 20 mV about one time in 90. The row is met at
 every signoff corner, so it leaves the pending list.
+
+On the drawn core, with ddcc and bias_dist simulated from their extracted
+layouts and the compensation resized for them, the 30-sample runs give a
+signed sigma of 5.11, 4.67 and 5.54 mV, means of -2.33, +1.15 and -5.76 mV
+and worst samples of 12.24, 10.00 and 16.12 mV at tt, ss_cold and ff_hot
+(`signoff run signoff/wakebiquad.toml` for tt and `signoff sim
+signoff/wakebiquad.toml offset --corner ss_cold,ff_hot`, 2026-12-25). The
+mean at ff_hot is the drawn conveyor's own systematic offset there.

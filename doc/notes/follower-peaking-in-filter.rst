@@ -23,3 +23,7 @@ which lowered Q, so R4 went up to 10.8 kOhm. Because the loop bench alone
 misses this, the project row hp_peak now bounds the HP gain between 3 fo and
 100 MHz at 2.3 dB, the closed-loop peak of a loop with the 45 degrees that
 ddcc_pm asks for, at every corner.
+
+On the drawn conveyor the track coupling between out, mir and X brought the
+peaking back, and the compensation is now 0.88 pF with 13 kOhm (see the note
+on HP peaking on the drawn conveyor).

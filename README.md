@@ -45,45 +45,49 @@ Around the filter sit a beta-multiplier reference with a start-up branch, a casc
 
 One block a file, each a hand-written SPICE subcircuit in spice/. The leaf cells are bias_ref, bias_dist, ddcc and ready_det; biquad and wakebiquad are the parents. The reasons for the sizes are given beside the devices, and design failures met on the way, with cause and fix, are in doc/notes/. The review table, Design review, is kept in doc/ beside them.
 
+ddcc and bias_dist are drawn by short Magic scripts in layout/ that place the kit's device generators and wire them by hand. Each has its own analog configuration (signoff/ddcc.toml, signoff/bias_dist.toml) with DRC, LVS, a capacitance-only extraction and one row of its own, and ddcc's carries a planted layout fault (a missing via, tests/faults/) that LVS must catch. The pictures doc/ddcc_layout.png and doc/bias_dist_layout.png are generated from the GDS by scripts/layout_png.py.
+
 ## Results
 
-Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean clone on 2026-12-25, on the schematic (no layout is drawn yet). The LP offset at ss_cold and ff_hot comes from `signoff sim signoff/wakebiquad.toml offset --corner ss_cold,ff_hot` on the same day, since the row's mismatch run is made at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+Figures from `signoff run signoff/wakebiquad.toml` on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The LP offset at ss_cold and ff_hot comes from `signoff sim signoff/wakebiquad.toml offset --corner ss_cold,ff_hot` on the same circuit, since the row's mismatch run is made at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| BP fo | 1.19 to 1.99 MHz | 1.537 | 1.243 | 1.960 |
-| BP Q | 0.85 to 1.2 | 0.984 | 0.973 | 0.991 |
-| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.46 | 0.54 | 0.87 |
-| BP peak gain | -1 to 1 dB | -0.52 | | |
-| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.13, -35.8 | | |
-| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.12, -53.4 | | |
-| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | 0.89 | 1.36 | 1.40 |
-| PD release to READY | at most 2.5 us | 0.94 | 1.36 | 0.68 |
-| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.21 | 1.45 | 1.02 |
-| READY after the bias is within 5% | at least 0 us | 0.40 | 0.59 | 0.45 |
+| BP fo | 1.19 to 1.99 MHz | 1.529 | 1.238 | 1.947 |
+| BP Q | 0.85 to 1.2 | 0.977 | 0.966 | 0.982 |
+| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.45 | 0.55 | 0.79 |
+| BP peak gain | -1 to 1 dB | -0.61 | | |
+| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -33.0 | | |
+| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | +0.22, -53.2 | | |
+| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | 1.39 | 2.11 | 1.58 |
+| PD release to READY | at most 2.5 us | 1.00 | 1.42 | 0.72 |
+| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.22 | 1.45 | 1.17 |
+| READY after the bias is within 5% | at least 0 us | 0.41 | 0.59 | 0.45 |
 | READY faults over four releases (project row) | none | 0 | 0 | 0 |
-| Later of the two (stretch) | at most 1.5 us | 1.21 | 1.45 | 1.02 |
-| A and LP from VCM after the hold ends (project row) | at most 10 mV | 2.3 | 3.7 | 5.6 |
-| IRPL settled after the last bias line (project row) | at least 0 ns | 811 | 1044 | 617 |
+| Later of the two (stretch) | at most 1.5 us | 1.22 | 1.45 | 1.17 |
+| A and LP from VCM after the hold ends (project row) | at most 10 mV | 2.7 | 3.4 | 5.3 |
+| IRPL settled after the last bias line (project row) | at least 0 ns | 771 | 1031 | 572 |
 | Active supply current | at most 1.6 mA | 0.69 | | |
-| Power-down supply current | at most 100 nA | | | 6.2 |
-| LP offset, worst of 30 mismatch samples | at most 20 mV | 11.9 | 14.6 | 16.6 |
-| DDCC follower phase margin | at least 45 deg | 75.5 | 76.5 | 72.4 |
-| Least Vds - Vdsat in one conveyor (project row) | at least 0 mV | 6.5 | -4.0 (unmet) | -13.9 (unmet) |
+| Power-down supply current | at most 100 nA | | | 6.7 |
+| LP offset, worst of 30 mismatch samples | at most 20 mV | 12.2 | 10.0 | 16.1 |
+| DDCC follower phase margin | at least 45 deg | 80.7 | 81.6 | 77.4 |
+| Least Vds - Vdsat in one conveyor (project row) | at least 0 mV | 6.5 | -1.8 (unmet) | -14.1 (unmet) |
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
-| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 220 | | |
+| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 247 | | |
 
-The LP offset's signed sigma is 6.2, 5.9 and 6.6 mV over the 30 samples at tt, ss_cold and ff_hot, and 300 samples at tt (`make offset-long`) are recorded in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The crossings outside the signoff corners, run once with `make crossings`, are in the Crossings record in doc/. Their misses (fo and HP peaking at fast cold devices with low passives, headroom at 1.62 V, the release kick at ff, -40 C and 1.62 V, and the stretch wake time with high passives) stand in signoff/pending, as do the model, wake_ctrl, the layouts and the planted faults, which are not built yet. CI prints that list.
+The LP offset's signed sigma is 5.1, 4.7 and 5.5 mV over the 30 samples at tt, ss_cold and ff_hot, with means of -2.3, +1.2 and -5.8 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/. Their misses stand in signoff/pending, as do the model, wake_ctrl and the two circuit faults, which are not built yet. CI prints that list.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed with the kit, besides ngspice, Python 3 with numpy and pytest, and make. Only a last line of SIGNOFF PASS is signed off. At present the run ends with SIGNOFF OPEN, since everything that fails is on the pending list.
+The project needs `signoff`, the sign-off command installed with the kit, besides ngspice, Magic, netgen and KLayout (with its Python module for the layout pictures), Python 3 with numpy and pytest, and make. Only a last line of SIGNOFF PASS is signed off. At present the run ends with SIGNOFF OPEN, since everything that fails is on the pending list.
 
 | Command | What it runs |
 |---|---|
 | `make sim` | the wake and ac benches at typical, printing their figures |
 | `make bench BENCH=thd CORNER=ss_cold` | one bench at one corner |
-| `make test` | the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `make layout` | runs the Magic scripts in layout/, writing build/layout/CELL.mag and CELL.gds |
+| `make test` | the measurement tests, then the layouts and `signoff run` on every configuration in signoff/ |
+| `make layout-png` | regenerates the layout pictures in doc/ with scripts/layout_png.py |
 | `make crossings` | the shortest benches at the crossings of the corners, once and outside CI |
 | `make offset-long` | the offset bench with 300 mismatch samples at typical, outside CI |
 | `.ci/run` | installs what it uses, prints the pending list and runs `make test` |
