@@ -41,10 +41,252 @@ after the hp_peak figure was added.
      - ff, 27 C, 1.8 V, high
      - `... --corner ff_high_rc`
 
-Results
--------
+Results on the drawn core
+-------------------------
 
-Figures that miss a row are marked with an asterisk.
+ddcc and bias_dist are simulated from their extracted layouts, bias_ref and
+ready_det from their schematics. The figures are from `make crossings` on
+2026-12-25 (49.7 minutes), except the ac figures (fo to hp_peak), which are
+from the ac bench alone at the same settings after C1 and C2 were trimmed
+from 68.4 to 68.2 um squares to bring ss_85c_1v62 back inside the fo
+window. That trim moved fo by about 0.5% and no other bench's figure by
+more than its rounding here. Figures that miss a row are marked with an
+asterisk. The specification judges the LP and HP pass and stop gains and
+the BP peak at typical only, so they are recorded here without a mark.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_m40c_1v98
+     - ff_85c_1v62
+     - ff_m40c_1v62
+     - ff_m40c_1v98
+     - ss_85c_1v62
+     - ss_low_rc
+     - ff_high_rc
+   * - fo, MHz (fo, 1.19 to 1.99)
+     - 1.238
+     - 1.986
+     - 2.055 *
+     - 2.041 *
+     - 1.196
+     - 2.030 *
+     - 1.205
+   * - Q (q, 0.85 to 1.2)
+     - 0.962
+     - 0.983
+     - 0.957
+     - 0.955
+     - 0.986
+     - 0.962
+     - 0.985
+   * - BP peak, dB (bp_peak, -1 to 1, judged at tt)
+     - -0.86
+     - -0.36
+     - -0.73
+     - -0.84
+     - -0.50
+     - -0.70
+     - -0.56
+   * - LP at fo/10, dB (lp_pass, -1 to 1, judged at tt)
+     - -0.10
+     - -0.18
+     - -0.15
+     - -0.14
+     - -0.12
+     - -0.15
+     - -0.10
+   * - LP at 10 fo, dB (lp_stop, at most -30, judged at tt)
+     - -33.1
+     - -30.6
+     - -28.1
+     - -29.6
+     - -34.6
+     - -29.5
+     - -34.5
+   * - HP at 10 fo, dB (hp_pass, -1 to 1, judged at tt)
+     - -1.03
+     - +1.12
+     - +2.98
+     - +1.77
+     - -0.73
+     - +1.96
+     - -0.70
+   * - HP at fo/10, dB (hp_stop, at most -30, judged at tt)
+     - -54.8
+     - -49.1
+     - -49.7
+     - -49.9
+     - -51.0
+     - -49.6
+     - -54.0
+   * - HP peak above 3 fo, dB (hp_peak, at most 2.3)
+     - 2.65 *
+     - 1.29
+     - 3.82 *
+     - 4.09 *
+     - -0.21
+     - 2.82 *
+     - 0.51
+   * - Follower phase margin, deg (ddcc_pm, at least 45)
+     - 82.8
+     - 76.2
+     - 73.3
+     - 74.4
+     - 84.3
+     - 75.3
+     - 84.4
+   * - Follower unity-gain frequency, MHz
+     - 14.9
+     - 12.0
+     - 15.8
+     - 18.1
+     - 9.5
+     - 16.2
+     - 10.6
+   * - Pair gain kept at 150 mV
+     - 0.72
+     - 0.94
+     - 0.79
+     - 0.78
+     - 0.90
+     - 0.88
+     - 0.81
+   * - Least Vds - Vdsat, mV (ddcc_headroom, at least 0)
+     - 47.7
+     - -53.8 *
+     - -14.7 *
+     - 28.7
+     - -26.9 *
+     - -29.9 *
+     - 5.9
+   * - IREF, uA (ref_op and ref_ramp, at least 3)
+     - 8.12
+     - 12.55
+     - 9.29
+     - 10.25
+     - 9.60
+     - 13.94
+     - 7.61
+   * - RUN after release, ns
+     - 10.0
+     - 11.5
+     - 11.9
+     - 8.1
+     - 14.6
+     - 14.4
+     - 11.1
+   * - z hold ends, us
+     - 0.47
+     - 0.36
+     - 0.35
+     - 0.30
+     - 0.56
+     - 0.32
+     - 0.52
+   * - A and LP kick, mV (release_kick, at most 10)
+     - 2.5
+     - 5.2
+     - 25.9 *
+     - 3.4
+     - 2.9
+     - 2.9
+     - 3.3
+   * - READY, us (wake_ready, at most 2.5)
+     - 1.22
+     - 0.80
+     - 0.89
+     - 0.78
+     - 1.26
+     - 0.79
+     - 1.23
+   * - READY after bias settled, us (ready_after_bias, at least 0)
+     - 0.45
+     - 0.55
+     - 0.36
+     - 0.28
+     - 0.60
+     - 0.33
+     - 0.51
+   * - READY faults (ready_every_wake, none)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - BP settled, us (wake_bp, at most 2.5)
+     - 1.60
+     - 1.02
+     - 1.00
+     - 1.01
+     - 1.61
+     - 1.01
+     - 1.62
+   * - Later of the two, us (wake_fast, stretch, at most 1.5)
+     - 1.60 *
+     - 1.02
+     - 1.00
+     - 1.01
+     - 1.61 *
+     - 1.01
+     - 1.62 *
+
+Misses on the drawn core
+------------------------
+
+Each miss below is listed in signoff/pending with its figure.
+
+- fo at ff, -40 C (2.055 MHz at 1.62 V, 2.041 MHz at 1.98 V) and at
+  ss_low_rc (2.030 MHz). The low passive corner puts fo over 1.99 MHz below
+  roughly 60 to 80 C, because res_high_po rises with temperature and the
+  MIM has no temperature coefficient. The high passive corner at 85 C sits
+  0.5% above the lower limit (ss_85c_1v62, 1.196 MHz), so the typical fo
+  cannot move down without that case failing instead. The spread of 1.72
+  exceeds the window's 1.67. The switched resistor bank is the fix.
+- hp_peak at ff, -40 C (3.82 and 4.09 dB), at ss_low_rc (2.82 dB) and at
+  ss, -40 C, 1.98 V (2.65 dB). The peak is the follower's coupling back into
+  node D (see the notes on follower peaking inside the filter and on HP
+  peaking on the drawn conveyor). Fast cold devices raise the follower's
+  unity-gain frequency, closer to that resonance, and the drawn conveyor's
+  track coupling adds to it. The same effect gives HP up to +2.98 dB at
+  10 fo and LP down to -28.1 dB at 10 fo there. A layout with quiet tracks
+  between out, mir and X is the planned fix.
+- ddcc_headroom at ff, 85 C, 1.62 V (-53.8 mV), ff, -40 C, 1.62 V
+  (-14.7 mV), ss, 85 C, 1.62 V (-26.9 mV) and ss_low_rc (-29.9 mV). At the
+  first three the pair device with the larger current sits below its Vdsat
+  at the bench's differential point (y1 at VCM + 0.1 V), and at ss_low_rc
+  the second tail loses its Vds with y3 at VCM - 0.1 V. At 1.62 V the
+  pair's Vds, which is I Rq from the cascode replica, shrinks with the low
+  resistor corner, and the replica's pfet_01v8_lvt source loses part of its
+  current. The pair's W/L of 2 is held by the linearity at ss_cold, so a
+  wider pair is not free. The filter rows at these crossings are met.
+- release_kick at ff, -40 C and 1.62 V (25.9 mV). IREF is 9.3 uA there, so
+  the bias lines settle slowly, while the low passives shorten the z hold
+  to 0.35 us. The hold ends before the lines are within 2% (the case K4 of
+  the design review), and part of the kick returns. BP still settles in
+  1.00 us there.
+- wake_fast, a stretch row, at ss, -40 C, 1.98 V (1.60 us), ss, 85 C,
+  1.62 V (1.61 us) and ff_high_rc (1.62 us). All have high passives, so fo
+  is near its lowest and the filter's own settling sets the time. The
+  wake_bp row (2.5 us) is met with 0.9 us to spare.
+
+Every other figure meets its row, and READY rises after every release in
+every case.
+
+Schematic, before drawing
+-------------------------
+
+The same run on the schematic of every block, after the start-up pull-up of
+bias_ref and the VBPC replica were changed (see the notes on RUN held
+half-way and on mirror cascode headroom), with the compensation of 0.75 pF
+and 10 kOhm, R4 of 10.8 kOhm and C1 and C2 of 69.3 um. The fast cold
+crossing and ss_low_rc missed fo (2.062 and 2.034 MHz) and hp_peak (3.64
+and 2.65 dB), four crossings at 1.62 V missed ddcc_headroom (-12.7 to
+-52.0 mV), ff, -40 C, 1.62 V missed release_kick (14.2 mV), and two cases
+with high passives missed the stretch wake time.
 
 .. list-table::
    :header-rows: 1
@@ -226,48 +468,3 @@ Figures that miss a row are marked with an asterisk.
      - 1.00
      - 1.61 *
 
-The specification's hp_pass row is judged at typical only, so the HP gain at
-10 fo is recorded here and not counted as a miss. It follows the same
-follower peaking as hp_peak.
-
-Misses
-------
-
-Each miss below is listed in signoff/pending with its figure.
-
-- fo at ff, -40 C (2.062 MHz at 1.62 V, 2.051 MHz at 1.98 V) and at
-  ss_low_rc (2.034 MHz). The low passive corner puts fo over 1.99 MHz below
-  roughly 60 to 80 C, because res_high_po rises with temperature and the
-  MIM has no temperature coefficient. The high passive corner at 85 C sits
-  0.2% above the lower limit (ss_85c_1v62), so the typical fo cannot move
-  down without that case failing instead. The spread from 1.192 to
-  2.062 MHz (1.73) exceeds the window (1.67). The switched resistor bank is
-  the fix.
-- hp_peak at ff, -40 C (3.64 and 3.52 dB) and at ss_low_rc (2.65 dB). The
-  peak sits near 30 MHz (24 MHz at the signoff corners), where the follower
-  of the first conveyor couples back into node D through the pair's Cgs
-  (see the note on follower peaking inside the filter). Fast cold devices
-  raise the follower's unity-gain frequency to 19 to 22 MHz, closer to that
-  resonance. More Miller capacitance would damp it but pulls fo down at the
-  slow hot corner, which has no room left.
-- ddcc_headroom at ff, 85 C, 1.62 V (-52.0 mV), ff, -40 C, 1.62 V
-  (-12.7 mV) and ss, 85 C, 1.62 V (-29.0 mV), each at the bench's
-  differential point (y1 at VCM + 0.1 V), where the pair device with the
-  larger current sits below its Vdsat, and at ss_low_rc (-30.0 mV), where
-  the second tail loses its Vds with y3 at VCM - 0.1 V. At 1.62 V the
-  pair's Vds, which is I Rq from the cascode replica, shrinks with the low
-  resistor corner, and the replica's pfet_01v8_lvt source loses part of its
-  current. The pair's W/L of 2 is held by the linearity at ss_cold, so a
-  wider pair is not free. The filter rows at these crossings are met.
-- release_kick at ff, -40 C and 1.62 V (14.2 mV). IREF is 9.3 uA there, so
-  the bias lines settle slowly, while the low passives shorten the z hold
-  to 0.29 us. The hold ends before the lines are within 2% (the case K4 of
-  the design review), and part of the kick returns. BP still settles in
-  0.85 us.
-- wake_fast, a stretch row, at ss, -40 C, 1.98 V (1.60 us) and at
-  ff_high_rc (1.61 us). Both have high passives, so fo is near its lowest
-  and the filter's own settling sets the time. The wake_bp row (2.5 us) is
-  met with 0.9 us to spare.
-
-Every other figure meets its row, and READY rises after every release in
-every case.

@@ -37,7 +37,7 @@ built yet, the row says which part will carry it.
        2.01 to 2.03 MHz, above the 1.99 MHz limit, and follower lag and finite
        Rz raise it further.
      - Blocks fo at ff_hot
-     - Typical fo is pulled down to about 1.54 MHz by the compensation
+     - Typical fo is pulled down to about 1.53 MHz by the compensation
        capacitor at each x node, whose current is copied into z, so the
        pull-down tracks the MIM corner.
      - ac at ss_cold and ff_hot. The crossings are run once outside CI (N1).
@@ -187,9 +187,9 @@ built yet, the row says which part will carry it.
      - Minor
      - None taken. With no hold at all the kick is 128 mV at ff_hot and every
        wake row is still met, so a partial kick costs little.
-     - `make crossings`. At ss devices with low passives the kick is 4.7 mV,
-       but at ff, -40 C and 1.62 V it is 14.2 mV, over the project's 10 mV,
-       and stands in the pending list. BP settles in 0.85 us there.
+     - `make crossings`. At ff, -40 C and 1.62 V the kick is 14.2 mV on the
+       schematic and 25.9 mV on the drawn core, over the project's 10 mV,
+       and stands in the pending list. BP settles in 1.00 us there.
    * - K5
      - READY flags a settled bias, not a settled filter. READY comes 0.92 us
        after release at tt, while BP can take up to 1.06 us there.
@@ -213,9 +213,9 @@ built yet, the row says which part will carry it.
        fails whatever the typical aim.
      - Risks fo at a crossing
      - Both temperature crossings are run. The typical fo is kept where the
-       slow hot one passes (1.192 MHz). The fast cold one fails (2.062 MHz),
-       as does ss with low passives at 27 C (2.034 MHz), and both are listed
-       until the switched resistor bank is built.
+       slow hot one passes (1.196 MHz on the drawn core). The fast cold one
+       fails (2.055 MHz), as does ss with low passives at 27 C (2.030 MHz),
+       and both are listed until the switched resistor bank is built.
      - `make crossings` and the Crossings record.
    * - N2
      - ddcc_loop read Vds and Vdsat through device probes inside ddcc, which

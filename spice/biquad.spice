@@ -16,8 +16,8 @@ XR3 BP VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r23-278)/230.3}
 XR4 BPN VCM VSS sky130_fd_pr__res_high_po W=1.41 L=47.9  ; 11.3 kOhm
 
 * INTEGRATING CAPACITORS
-XC1 A VSS sky130_fd_pr__cap_mim_m3_1 W=68.4 L=68.4  ; 9.4 pF
-XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 W=68.4 L=68.4  ; 9.4 pF
+XC1 A VSS sky130_fd_pr__cap_mim_m3_1 W=68.2 L=68.2  ; 9.3 pF
+XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 W=68.2 L=68.2  ; 9.3 pF
 
 * WIRE LOADS
 Cw_a A VSS 40f  ; z1 to C1 and two y inputs
