@@ -149,5 +149,5 @@ cascode headroom). The crossings outside CI and their misses are in the
 Crossings record.
 
 On the drawn conveyor the Miller capacitor is 0.88 pF with 13 kOhm, R4 is
-11.3 kOhm and C1 and C2 are 68.4 um squares (see the note on HP peaking on
+11.3 kOhm and C1 and C2 are 68.2 um squares (see the note on HP peaking on
 the drawn conveyor).

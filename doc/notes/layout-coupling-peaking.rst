@@ -27,8 +27,8 @@ Fix
 The compensation was resized on the extracted netlist: the Miller MIM is
 21 x 21 um (0.88 pF) and Rc is 13 kOhm. The larger capacitor copies more
 x-node current into z, so R4 rose to 11.3 kOhm for Q and BP gain, and C1
-and C2 shrank to 68.4 um squares to bring fo back. The same run then gives
-HP at 10 fo of +0.22 dB at tt, hp_peak of 1.39, 2.11 and 1.58 dB, and fo of
-1.529, 1.238 and 1.947 MHz at tt, ss_cold and ff_hot. A tighter layout with
+and C2 shrank to 68.2 um squares to bring fo back. The clean-clone run of
+.ci/run then gives HP at 10 fo of +0.25 dB at tt, hp_peak of 1.41, 2.13 and
+1.60 dB, and fo of 1.537, 1.244 and 1.957 MHz at tt, ss_cold and ff_hot. A tighter layout with
 quiet tracks between out, mir and X would lower the coupling itself, and
 the compensation would then be sized again.

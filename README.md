@@ -49,23 +49,23 @@ ddcc and bias_dist are drawn by short Magic scripts in layout/ that place the ki
 
 ## Results
 
-Figures from `signoff run signoff/wakebiquad.toml` on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The LP offset at ss_cold and ff_hot comes from `signoff sim signoff/wakebiquad.toml offset --corner ss_cold,ff_hot` on the same circuit, since the row's mismatch run is made at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean clone on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The LP offset at ss_cold and ff_hot comes from `signoff sim signoff/wakebiquad.toml offset --corner ss_cold,ff_hot` on the same drawn core with C1 and C2 0.2 um larger, since the row's mismatch run is made at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| BP fo | 1.19 to 1.99 MHz | 1.529 | 1.238 | 1.947 |
-| BP Q | 0.85 to 1.2 | 0.977 | 0.966 | 0.982 |
-| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.45 | 0.55 | 0.79 |
-| BP peak gain | -1 to 1 dB | -0.61 | | |
-| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -33.0 | | |
-| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | +0.22, -53.2 | | |
-| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | 1.39 | 2.11 | 1.58 |
+| BP fo | 1.19 to 1.99 MHz | 1.537 | 1.244 | 1.957 |
+| BP Q | 0.85 to 1.2 | 0.976 | 0.964 | 0.981 |
+| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.45 | 0.55 | 0.80 |
+| BP peak gain | -1 to 1 dB | -0.62 | | |
+| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -32.9 | | |
+| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | +0.25, -53.1 | | |
+| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | 1.41 | 2.13 | 1.60 |
 | PD release to READY | at most 2.5 us | 1.00 | 1.42 | 0.72 |
 | PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.22 | 1.45 | 1.17 |
 | READY after the bias is within 5% | at least 0 us | 0.41 | 0.59 | 0.45 |
 | READY faults over four releases (project row) | none | 0 | 0 | 0 |
 | Later of the two (stretch) | at most 1.5 us | 1.22 | 1.45 | 1.17 |
-| A and LP from VCM after the hold ends (project row) | at most 10 mV | 2.7 | 3.4 | 5.3 |
+| A and LP from VCM after the hold ends (project row) | at most 10 mV | 2.7 | 3.5 | 5.3 |
 | IRPL settled after the last bias line (project row) | at least 0 ns | 771 | 1031 | 572 |
 | Active supply current | at most 1.6 mA | 0.69 | | |
 | Power-down supply current | at most 100 nA | | | 6.7 |
