@@ -112,7 +112,11 @@ built yet, the row says which part will carry it.
      - Both flops are held clear while pd is high, ready is the second flop
        and not pd, fail counts from pd falling, and pd stays high at least 16
        cycles.
-     - The wake_ctrl bench (not built yet, listed as pending).
+     - The wake_ctrl testbench (row logic_bench), with cases for one- and
+       two-cycle wake drops, a reset in mid-wake, a READY that never comes
+       and READY glitches across the pd edges. The planted fault that leaves
+       the first synchroniser flop uncleared while pd is high is caught by
+       it in CI.
    * - C1
      - The margin took the last time before READY's rise that the bias
        current lay outside 5%, which is never after the rise, so an early

@@ -47,6 +47,30 @@ One block a file, each a hand-written SPICE subcircuit in spice/. The leaf cells
 
 ddcc and bias_dist are drawn by short Magic scripts in layout/ that place the kit's device generators and wire them by hand. Each has its own analog configuration (signoff/ddcc.toml, signoff/bias_dist.toml) with DRC, LVS, a capacitance-only extraction and one row of its own, and ddcc's carries a planted layout fault (a missing via, tests/faults/) that LVS must catch. The pictures doc/ddcc_layout.png and doc/bias_dist_layout.png are generated from the GDS by scripts/layout_png.py.
 
+## wake_ctrl
+
+rtl/wake_ctrl.sv sequences PD and brings READY into the system clock domain.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 32 MHz system clock |
+| rst_n | in | asynchronous reset, active low; pd is high from reset |
+| wake | in | low asks for sleep; pd then stays high for at least 16 cycles (0.5 us) |
+| ready_a | in | the macro's READY, asynchronous |
+| pd | out | drives the macro's PD |
+| ready | out | READY through a two-flop synchroniser, both flops held clear while pd is high |
+| fail | out | set 96 cycles (3 us) after pd falls without ready, held until pd falls at the next wake-up |
+
+Its self-checking Icarus testbench and reset test run through tb/run_logic.py, and flow/run_flow.py takes it through the stock OpenROAD flow on sky130hd at 32 MHz with slow and fast corners and a 5% derate (the flow's `make lvs` fails as installed and is skipped). A planted fault, a synchroniser flop left uncleared while pd is high (tests/faults/), must fail the testbench. From `signoff sim signoff/wakebiquad.toml logic flow` on 2026-12-25:
+
+| Row | Limit | Figure |
+|---|---|---|
+| Testbench failures | none | 0 |
+| Outputs unknown after reset | none | 0 |
+| Worst setup slack, slow and fast | at least 0 ns | 4.11 |
+| Worst hold slack, slow and fast | at least 0 ns | 0.10 |
+| Routing, DRC and antenna violations | none | 0 |
+
 ## Results
 
 Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean clone on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The LP offset at ss_cold and ff_hot comes from `signoff sim signoff/wakebiquad.toml offset --corner ss_cold,ff_hot` on the same drawn core with C1 and C2 0.2 um larger, since the row's mismatch run is made at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
@@ -75,11 +99,11 @@ Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
 | BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 247 | | |
 
-The LP offset's signed sigma is 5.1, 4.7 and 5.5 mV over the 30 samples at tt, ss_cold and ff_hot, with means of -2.3, +1.2 and -5.8 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/. Their misses stand in signoff/pending, as do the model, wake_ctrl and the two circuit faults, which are not built yet. CI prints that list.
+The LP offset's signed sigma is 5.1, 4.7 and 5.5 mV over the 30 samples at tt, ss_cold and ff_hot, with means of -2.3, +1.2 and -5.8 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/. Their misses stand in signoff/pending, as do the model, the run of wake_ctrl inside the whole circuit and the two circuit faults, which are not built yet. CI prints that list.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed with the kit, besides ngspice, Magic, netgen and KLayout (with its Python module for the layout pictures), Python 3 with numpy and pytest, and make. Only a last line of SIGNOFF PASS is signed off. At present the run ends with SIGNOFF OPEN, since everything that fails is on the pending list.
+The project needs `signoff`, the sign-off command installed with the kit, besides ngspice, Magic, netgen and KLayout (with its Python module for the layout pictures), Icarus Verilog, Yosys and the OpenROAD flow (FLOW_HOME), Python 3 with numpy and pytest, and make. Only a last line of SIGNOFF PASS is signed off. At present the run ends with SIGNOFF OPEN, since everything that fails is on the pending list.
 
 | Command | What it runs |
 |---|---|
