@@ -40,6 +40,7 @@ Around the filter sit a beta-multiplier reference with a start-up branch, a casc
 - READY means that the bias is good. BP is settled within 2.5 us of release, and READY can precede it by a few hundred nanoseconds (see the results).
 - PD must be high while the supply ramps and for at least 50 ns at a time. A shorter pulse does not fully reset the fast-charge and hold delays, so the next wake-up is less quiet. wake_ctrl keeps PD high for at least 0.5 us and from reset.
 - LP is an integrator node and drives gates only. HP, BP and BPN are low-impedance x outputs.
+- PD presents about 1.6 pF, mostly the conveyor headers (estimated from the PD driver's current in the wake_cosim deck, outside CI), so a sky130hd buf_16 moves it in about 1.6 ns up and 0.8 ns down.
 
 ## Blocks
 
@@ -71,6 +72,8 @@ Its self-checking Icarus testbench and reset test run through tb/run_logic.py, a
 | Worst hold slack, slow and fast | at least 0 ns | 0.10 |
 | Routing, DRC and antenna violations | none | 0 |
 
+Inside the whole circuit, benches/wake_cosim.sp runs the RTL in ngspice through d_cosim with Icarus, clocked at 32 MHz with 0.1 ns edges, and drives PD through a bridge with the edges of a sky130hd buf_16. From a scratch run of that bench at each corner on 2026-12-25, ready follows wake by 34, 48 and 26 cycles at tt, ss_cold and ff_hot (at most 82, project row wake_ctrl_ready), and fail never rises (project row wake_ctrl_no_timeout).
+
 ## Results
 
 Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean clone on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The LP offset at ss_cold and ff_hot comes from `signoff sim signoff/wakebiquad.toml offset --corner ss_cold,ff_hot` on the same drawn core with C1 and C2 0.2 um larger, since the row's mismatch run is made at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
@@ -99,7 +102,7 @@ Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
 | BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 247 | | |
 
-The LP offset's signed sigma is 5.1, 4.7 and 5.5 mV over the 30 samples at tt, ss_cold and ff_hot, with means of -2.3, +1.2 and -5.8 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/. Their misses stand in signoff/pending, as do the model, the run of wake_ctrl inside the whole circuit and the two circuit faults, which are not built yet. CI prints that list.
+The LP offset's signed sigma is 5.1, 4.7 and 5.5 mV over the 30 samples at tt, ss_cold and ff_hot, with means of -2.3, +1.2 and -5.8 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/. Their misses stand in signoff/pending, as do the model and the two circuit faults, which are not built yet. CI prints that list.
 
 ## Sign-off
 
