@@ -102,7 +102,7 @@ Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
 | BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 247 | | |
 
-The LP offset's signed sigma is 5.1, 4.7 and 5.5 mV over the 30 samples at tt, ss_cold and ff_hot, with means of -2.3, +1.2 and -5.8 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/. Their misses stand in signoff/pending, as do the model and the two circuit faults, which are not built yet. CI prints that list.
+The LP offset's signed sigma is 5.1, 4.7 and 5.5 mV over the 30 samples at tt, ss_cold and ff_hot, with means of -2.3, +1.2 and -5.8 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/. Their misses stand in signoff/pending, as do the model and the circuit fault that must move one of its figures, which are not built yet. A planted circuit fault in bias_ref (the start-up kick enabled by PD instead of its inverse, tests/faults/) must fail the slow-ramp start-up row. CI prints that list.
 
 ## Sign-off
 
