@@ -3,11 +3,11 @@ CONFIG := signoff/wakebiquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: deps sim test pytest signoff layout layout-png bench crossings offset-long clean
+.PHONY: deps sim test pytest signoff layout layout-png datasheet-plots bench crossings offset-long clean
 
 # Python packages of the measurements, installed only when missing
 deps:
-	@python3 -c "import numpy, pytest" 2>/dev/null || \
+	@python3 -c "import numpy, pytest, matplotlib" 2>/dev/null || \
 		python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # Main job: wake-up and response of the whole circuit at one corner
@@ -40,6 +40,11 @@ layout-png: layout
 		cell=$$(basename $$gds .gds); \
 		$(PYTHON_EXE) scripts/layout_png.py $$gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# Datasheet curves from the bench outputs of the last signoff run, named by RUN
+RUN ?= the last signoff run
+datasheet-plots: deps
+	$(PYTHON_EXE) scripts/datasheet_plots.py "$(RUN)" doc build/signoff/wakebiquad
 
 signoff: deps layout
 	@for config in $(CONFIGS); do \

@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 save v(bp) v(pd) v(ready) i(vsup)
 tran 2n 10.5u 0 2n
-wrdata wake1_0.dat v(bp) v(pd) v(ready)
+wrdata wake1_0.dat v(bp) v(pd) v(ready) i(vsup)
 alterparam phase=90
 reset
 tran 2n 10.5u 0 2n
