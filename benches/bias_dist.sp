@@ -22,14 +22,14 @@ biref iref 0 i = {10u * iscale} * v(ramp) * (1 - v(hold))
 xdut vdd 0 pd iref pdb vbn vbnc vbp vbpc irpl bias_dist
 
 * LINE LOADS
-cvbn vbn 0 1.5p
+cvbn vbn 0 3p
 cvbnc vbnc 0 0.5p
 cvbp vbp 0 0.5p
 cvbpc vbpc 0 0.5p
 cpdb pdb 0 0.15p
 
 * UNIT SINK AND SOURCE
-XMS ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMS ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMK nd vbnc ns 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rnd vload nd 40k
 XMPS ps vbp vload vload sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,7 +41,7 @@ rps ps 0 40k
 XRMU vload ms 0 sky130_fd_pr__res_high_po W=1.41 L=64.0
 XMPM md mg ms vload sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMPK mg vbpc md vload sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMSM mg vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMSM mg vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * READY_DET REPLICA DIODE
 virpl vload irs 0

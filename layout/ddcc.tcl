@@ -196,10 +196,10 @@ set x [mos xmni sky130_fd_pr__nfet_01v8 $x 0.5 0.5 1 pdl PD VSS]
 set x [mos xmnh sky130_fd_pr__nfet_01v8 $x 0.5 0.5 1 pdh PDB VSS]
 set x [mos xmko sky130_fd_pr__nfet_01v8 $x 1 0.5 1 out PD VSS]
 set x [mos xmzn sky130_fd_pr__nfet_01v8 $x 4 0.5 2 Z pdh ZREF]
-set x [mos xmrn sky130_fd_pr__nfet_01v8 $x 2 1 2 pref VBN VSS]
-set x [mos xmt1 sky130_fd_pr__nfet_01v8 $x 2 1 10 tail1 VBN VSS]
+set x [mos xmrn sky130_fd_pr__nfet_01v8 $x 2 1 4 pref VBN VSS]
+set x [mos xmt1 sky130_fd_pr__nfet_01v8 $x 2 1 20 tail1 VBN VSS]
 set x [mos xmq1 sky130_fd_pr__nfet_01v8_lvt $x 10 1 1 pc1 pc1 rq1]
-set x [lindex [res xrq1 1p41 $x 22.08 6 rq1 tail1] 0]
+set x [lindex [res xrq1 1p41 $x 23.16 6 rq1 tail1] 0]
 set x [mos xq1 sky130_fd_pr__nfet_01v8_lvt $x 10 1 2 out pc1 p1]
 set x [mos xq2 sky130_fd_pr__nfet_01v8_lvt $x 10 1 2 mir pc1 p2]
 
@@ -213,9 +213,9 @@ set x [fingers xin sky130_fd_pr__nfet_01v8_lvt $x 5 5 [list $dummy $a $b $c $d $
 
 set x [mos xq3 sky130_fd_pr__nfet_01v8_lvt $x 10 1 2 out pc2 p3]
 set x [mos xq4 sky130_fd_pr__nfet_01v8_lvt $x 10 1 2 mir pc2 p4]
-set x [lindex [res xrq2 1p41 $x 22.08 6 rq2 tail2] 0]
+set x [lindex [res xrq2 1p41 $x 23.16 6 rq2 tail2] 0]
 set x [mos xmq2 sky130_fd_pr__nfet_01v8_lvt $x 10 1 1 pc2 pc2 rq2]
-set x [mos xmt2 sky130_fd_pr__nfet_01v8 $x 2 1 10 tail2 VBN VSS]
+set x [mos xmt2 sky130_fd_pr__nfet_01v8 $x 2 1 20 tail2 VBN VSS]
 
 # X and Z drivers
 set x [mos xmkx sky130_fd_pr__nfet_01v8 $x 2 0.5 5 X VBNC dx]

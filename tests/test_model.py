@@ -119,3 +119,33 @@ def test_garbled_block_table_fails():
 def test_missing_block_table_fails(tmp_path):
     with pytest.raises(OSError):
         model.read_complex(tmp_path / "y11.dat", "vx")
+
+
+# NOISE
+
+def spectra(en, iz):
+    frequencies = np.logspace(4, 7, 61)
+    return {"f_hz": frequencies, "en_x": np.full(61, en), "in_own": np.full(61, iz)}
+
+
+def test_silent_conveyors_leave_the_resistors_alone():
+    total, shares = model.bp_noise(figures(), spectra(0.0, 0.0), 27.0)
+    assert shares["x"] == 0 and shares["z"] == 0
+    assert total == pytest.approx(shares["resistors"], rel=1e-12)
+    hot, _ = model.bp_noise(figures(), spectra(0.0, 0.0), 4 * 300.15 - 273.15)
+    assert hot / total == pytest.approx(2.0, rel=1e-9)
+
+
+def test_conveyor_noise_scales_with_its_density():
+    _, once = model.bp_noise(figures(), spectra(40e-9, 4e-12), 27.0)
+    _, twice = model.bp_noise(figures(), spectra(80e-9, 8e-12), 27.0)
+    assert twice["x"] / once["x"] == pytest.approx(2.0, rel=1e-9)
+    assert twice["z"] / once["z"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_noise_outside_the_band_fails():
+    narrow = spectra(40e-9, 4e-12)
+    keep = narrow["f_hz"] < 1e5
+    narrow = {key: value[keep] for key, value in narrow.items()}
+    with pytest.raises(model.ModelError):
+        model.bp_noise(figures(), narrow, 27.0)

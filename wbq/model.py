@@ -269,38 +269,47 @@ def fo_q_from_response(figures, r1=None):
 # R4 adds 4kT/R through its x, which z copies, and R1 adds 4kT/R1 at D.
 
 def bp_noise(figures, noise, temp_c, band=NOISE_BAND):
-    """BP noise in Vrms over band, from the node equations."""
+    """BP noise in Vrms over band, from the node equations.
+
+    Returns the total and its parts: the conveyors' x noise, their z stages'
+    own current noise, and the four resistors.
+    """
     parts = elements(figures)
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
     frequencies = noise["f_hz"]
     inside = (frequencies >= band[0] * 0.999) & (frequencies <= band[1] * 1.001)
-    if np.count_nonzero(inside) < 10:
+    if frequencies[0] > band[0] * 1.001 or frequencies[-1] < band[1] * 0.999 \
+            or np.count_nonzero(inside) < 10:
         raise ModelError("the noise spectra do not cover the band")
-    density = []
+    density = {"x": [], "z": [], "resistors": []}
     for f, en, iz in zip(frequencies[inside], noise["en_x"][inside], noise["in_own"][inside]):
         s = 2j * math.pi * f
         matrix, _ = node_system(parts, s)
         value = {key: evaluate(item, s) for key, item in parts.items()}
         bp_from_a = value["a21"] * parts["load2"]
-        power = 0.0
-        # x noise per conveyor as z current, through x's load
-        copy = [value[f"g{k}"] / parts[f"load{k}"] * en for k in (1, 2, 3)]
-        for node, source in (
-                (0, copy[0]), (2, copy[2]),
-                (0, iz), (1, iz), (2, iz),
-                (0, figures["conveyors"][0]["beta"] * math.sqrt(kt4 / figures["r2"])),
-                (1, figures["conveyors"][1]["beta"] * math.sqrt(kt4 / figures["r3"])),
-                (2, figures["conveyors"][2]["beta"] * math.sqrt(kt4 / figures["r4"])),
-                (2, math.sqrt(kt4 / figures["r1"]))):
+
+        def at_bp(node, source):
             drive = np.zeros(3, dtype=complex)
             drive[node] = source
-            power += abs(bp_from_a * np.linalg.solve(matrix, drive)[0]) ** 2
-        # DDCC2's own en lies on BP and also reaches B
-        drive = np.array([0, copy[1], 0], dtype=complex)
-        power += abs(en + bp_from_a * np.linalg.solve(matrix, drive)[0]) ** 2
-        density.append(power)
-    density = np.array(density)
-    return math.sqrt(np.trapezoid(density, frequencies[inside]))
+            return bp_from_a * np.linalg.solve(matrix, drive)[0]
+
+        # x noise of each conveyor reaches its z through x's load
+        copy = [value[f"g{k}"] / parts[f"load{k}"] * en for k in (1, 2, 3)]
+        # DDCC2's own x noise lies on BP as well
+        x_power = abs(at_bp(0, copy[0])) ** 2 + abs(at_bp(2, copy[2])) ** 2 \
+            + abs(en + at_bp(1, copy[1])) ** 2
+        z_power = sum(abs(at_bp(node, iz)) ** 2 for node in (0, 1, 2))
+        resistor_power = sum(abs(at_bp(node, source)) ** 2 for node, source in (
+            (0, figures["conveyors"][0]["beta"] * math.sqrt(kt4 / figures["r2"])),
+            (1, figures["conveyors"][1]["beta"] * math.sqrt(kt4 / figures["r3"])),
+            (2, figures["conveyors"][2]["beta"] * math.sqrt(kt4 / figures["r4"])),
+            (2, math.sqrt(kt4 / figures["r1"]))))
+        density["x"].append(x_power)
+        density["z"].append(z_power)
+        density["resistors"].append(resistor_power)
+    power = {key: np.trapezoid(np.array(values), frequencies[inside]) for key, values in density.items()}
+    total = math.sqrt(sum(power.values()))
+    return total, {key: math.sqrt(value) for key, value in power.items()}
 
 
 # DECKS
@@ -620,7 +629,10 @@ def main():
     say("en_y_nv", 1e9 * noise["en_x"][at] / abs(second["alpha"][0]))
     say("in_z_pa", 1e12 * noise["in_z"][at])
     say("in_own_pa", 1e12 * noise["in_own"][at])
-    say("bp_noise_uvrms", 1e6 * bp_noise(figures, noise, temp_c))
+    total, shares = bp_noise(figures, noise, temp_c)
+    say("bp_noise_uvrms", 1e6 * total)
+    for key, value in shares.items():
+        say(f"bp_noise_{key}_uvrms", 1e6 * value)
 
     # Q AGAINST R1
     if corner == "tt":
