@@ -44,7 +44,7 @@ layout-png: layout
 # Datasheet curves from the bench outputs of the last signoff run, named by RUN
 RUN ?= the last signoff run
 datasheet-plots: deps
-	$(PYTHON_EXE) scripts/datasheet_plots.py "$(RUN)" doc build/signoff/wakebiquad
+	python3 scripts/datasheet_plots.py "$(RUN)" doc build/signoff/wakebiquad
 
 signoff: deps layout
 	@for config in $(CONFIGS); do \

@@ -78,14 +78,24 @@ built yet, the row says which part will carry it.
      - Risks model_fo
      - The model carries each conveyor's complex transfers and Cx at the same
        corner and tests the full denominator.
-     - The model bench (not built yet, listed as pending).
+     - model_fo at every corner (bench model, 1.06, 0.98 and 1.16% at tt,
+       ss_cold and ff_hot in the signoff run at c08540b). The planted
+       fault tests/faults/ddcc_comp_cap.patch (compensation capacitor drawn
+       15 um square) moves the model's Cx of DDCC1 from 1.90 to 1.30 pF and
+       its fo from 1.933 to 1.941 MHz at ff_hot (bench model on a patched
+       copy), and fails hp_peak in CI (10.5 dB at ff_hot).
+       The Routh-Hurwitz bound is exercised by tests/test_model.py with
+       lagging conveyors, where it is finite; on the drawn conveyors it is
+       not reached below 10^6 times the node D capacitance.
    * - R7
      - The class-A output devices inject about 4 pA per root Hz at each z node,
        110 to 136 uVrms at BP before flicker noise.
      - Risks bp_noise (stretch)
      - Noise is budgeted as z-output current noise, and the output devices
        have long L.
-     - The model bench (not built yet, listed as pending).
+     - bp_noise from the model bench (stretch, 227, 187 and 258 uVrms at tt,
+       ss_cold and ff_hot, of which 81 uVrms at tt from the z stages), beside the
+       project row bp_noise_macro from the noise bench.
    * - R8
      - A one-period averaging window lags the bias current by 0.3 us, while
        every IREF-limited delay is 2.3 to 3.4 times shorter at ff_hot, so the
@@ -270,18 +280,23 @@ built yet, the row says which part will carry it.
      - Risks thd
      - ddcc_loop now includes both tails. They keep 76 mV at ss_cold but
        fall to -14 mV at ff_hot with y3 at VCM - 0.1 V, where the hot tail's
-       Vdsat is largest. A wider tail needs a wider VBN unit in every block
-       and a slower VBN line, so the row stands in the pending list.
-     - ddcc_loop at every corner (ddcc_headroom), and thd.
+       Vdsat is largest. The VBN unit is now at half density in every block,
+       with the tails twice as wide, and Rq is 31.5 kOhm (DDCC headroom
+       record, three attempts).
+     - ddcc_loop at every corner (ddcc_headroom, 23.2, 9.9 and 14.6 mV at
+       tt, ss_cold and ff_hot in the signoff run at c08540b), and thd.
    * - V4
      - z copies the whole driver current, Miller current included, so each
        integrator carries a feedthrough of Cc/C (about 0.077) that a model
        with tracking errors alone cannot follow, and fo may move by up to
        4%.
      - Risks model_fo
-     - The model will carry each conveyor's x-to-z admittance sCc, with Cc
-       from the netlist, and is compared at R1 of 2 and 10 kOhm.
-     - The model bench (not built yet, listed as pending).
+     - The model carries each conveyor's x-to-z admittance, with Cx from
+       the block deck of the extracted conveyor, and is compared with the
+       transistors at R1 of 2, 4, 6 and 10 kOhm.
+     - model_fo at every corner and the Q figures of bench model at tt
+       (Q within 2.2% of the transistors at every R1, signoff run at
+       c08540b).
    * - V5
      - Netlist comments gave 0.14 V for 3.75 kOhm at 40 uA, a gm R of 1.5
        with a 2.5 times cut, three driver gates on out, and 4 mV um for

@@ -19,12 +19,12 @@ schematics.
      - Devices
      - Own row
    * - ddcc
-     - 261.7 x 75.1 um
+     - 285.6 x 80.5 um
      - 47
      - pm_drawn, the follower's phase margin under its filter loads
        (ddcc_block bench, bias lines from bench replicas at 10 uA)
    * - bias_dist
-     - 192.8 x 138.8 um
+     - 234.1 x 138.8 um
      - 69
      - replica_after_lines_drawn (bias_dist bench)
 

@@ -76,37 +76,39 @@ Inside the whole circuit, benches/wake_cosim.sp runs the RTL in ngspice through 
 
 ## Results
 
-Figures from `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean clone on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The LP offset at ss_cold and ff_hot comes from `signoff sim signoff/wakebiquad.toml offset --corner ss_cold,ff_hot` on the same drawn core with C1 and C2 0.2 um larger, since the row's mismatch run is made at tt. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+The datasheet (doc/datasheet.rst) gives the characteristics with min, typical and max, the model's agreement, noise, the wake-up sequence and notes on use. The figures below are from `signoff run signoff/wakebiquad.toml` at commit c08540b on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| BP fo | 1.19 to 1.99 MHz | 1.537 | 1.244 | 1.957 |
-| BP Q | 0.85 to 1.2 | 0.976 | 0.964 | 0.981 |
-| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.45 | 0.55 | 0.80 |
-| BP peak gain | -1 to 1 dB | -0.62 | | |
-| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -32.9 | | |
-| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | +0.25, -53.1 | | |
-| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | 1.41 | 2.13 | 1.60 |
-| PD release to READY | at most 2.5 us | 1.00 | 1.42 | 0.72 |
-| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.22 | 1.45 | 1.17 |
-| READY after the bias is within 5% | at least 0 us | 0.41 | 0.59 | 0.45 |
+| BP fo | 1.19 to 1.99 MHz | 1.535 | 1.243 | 1.956 |
+| BP Q | 0.85 to 1.2 | 0.975 | 0.964 | 0.981 |
+| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.43 | 0.53 | 0.68 |
+| BP peak gain | -1 to 1 dB | -0.64 | | |
+| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -32.7 | | |
+| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | +0.35, -53.1 | | |
+| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | 1.49 | 2.13 | 1.74 |
+| PD release to READY | at most 2.5 us | 1.03 | 1.46 | 0.75 |
+| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.22 | 1.46 | 1.17 |
+| READY after the bias is within 5% | at least 0 us | 0.42 | 0.60 | 0.48 |
 | READY faults over four releases (project row) | none | 0 | 0 | 0 |
-| Later of the two (stretch) | at most 1.5 us | 1.22 | 1.45 | 1.17 |
-| A and LP from VCM after the hold ends (project row) | at most 10 mV | 2.7 | 3.5 | 5.3 |
-| IRPL settled after the last bias line (project row) | at least 0 ns | 771 | 1031 | 572 |
+| Later of the two (stretch) | at most 1.5 us | 1.22 | 1.46 | 1.17 |
+| A and LP from VCM after the hold ends (project row) | at most 10 mV | 3.5 | 8.0 | 5.2 |
+| IRPL settled after the last bias line (project row) | at least 0 ns | 814 | 1078 | 602 |
 | Active supply current | at most 1.6 mA | 0.69 | | |
-| Power-down supply current | at most 100 nA | | | 6.7 |
-| LP offset, worst of 30 mismatch samples | at most 20 mV | 12.2 | 10.0 | 16.1 |
-| DDCC follower phase margin | at least 45 deg | 80.7 | 81.6 | 77.4 |
-| Least Vds - Vdsat in one conveyor (project row) | at least 0 mV | 6.5 | -1.8 (unmet) | -14.1 (unmet) |
+| Power-down supply current | at most 100 nA | | | 6.8 |
+| LP offset, worst of 30 mismatch samples | at most 20 mV | 15.3 | | |
+| DDCC follower phase margin | at least 45 deg | 80.3 | 81.1 | 77.1 |
+| Least Vds - Vdsat in one conveyor (project row) | at least 0 mV | 23.2 | 9.9 | 14.6 |
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
-| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 247 | | |
+| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 243 | | |
+| Model fo against the transistors (model) | at most 3% | 1.06 | 0.98 | 1.16 |
+| BP noise, 10 kHz to 10 MHz, model's .noise estimate (stretch) | at most 150 uV | 227 | 187 | 258 |
 
-The LP offset's signed sigma is 5.1, 4.7 and 5.5 mV over the 30 samples at tt, ss_cold and ff_hot, with means of -2.3, +1.2 and -5.8 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The headroom row misses at ss_cold, where a pair device at a 100 mV differential sits at its Vdsat, and at ff_hot, where the second tail loses its Vds with y3 at VCM - 0.1 V (see doc/notes/). The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/. Their misses stand in signoff/pending, as do the model and the circuit fault that must move one of its figures, which are not built yet. A planted circuit fault in bias_ref (the start-up kick enabled by PD instead of its inverse, tests/faults/) must fail the slow-ramp start-up row. CI prints that list.
+The LP offset's signed sigma is 5.6 mV over the 30 samples at tt, with a mean of -2.9 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.2% and Q within 3% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed with the kit, besides ngspice, Magic, netgen and KLayout (with its Python module for the layout pictures), Icarus Verilog, Yosys and the OpenROAD flow (FLOW_HOME), Python 3 with numpy and pytest, and make. Only a last line of SIGNOFF PASS is signed off. At present the run ends with SIGNOFF OPEN, since everything that fails is on the pending list.
+The project needs `signoff`, the sign-off command installed with the kit, besides ngspice, Magic, netgen and KLayout (with its Python module for the layout pictures), Icarus Verilog, Yosys and the OpenROAD flow (FLOW_HOME), Python 3 with numpy, pytest and matplotlib, and make. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists what is still open, which CI prints: the crossings of the corners that miss a row, run outside CI.
 
 | Command | What it runs |
 |---|---|
@@ -115,10 +117,11 @@ The project needs `signoff`, the sign-off command installed with the kit, beside
 | `make layout` | runs the Magic scripts in layout/, writing build/layout/CELL.mag and CELL.gds |
 | `make test` | the measurement tests, then the layouts and `signoff run` on every configuration in signoff/ |
 | `make layout-png` | regenerates the layout pictures in doc/ with scripts/layout_png.py |
+| `make datasheet-plots RUN=...` | redraws the datasheet's curves in doc/ from the last signoff run's bench outputs, naming that run |
 | `make crossings` | the shortest benches at the crossings of the corners, once and outside CI |
 | `make offset-long` | the offset bench with 300 mismatch samples at typical, outside CI |
 | `.ci/run` | installs what it uses, prints the pending list and runs `make test` |
 
-Every target that runs a bench or a test first installs numpy and pytest from requirements.txt if they are missing.
+Every target that runs a bench or a test first installs numpy, pytest and matplotlib from requirements.txt if they are missing. doc/datasheet_table.rst is generated by scripts/datasheet_table.py from a run's spec/values.csv.
 
 The benches are plain ngspice decks in benches/. Each feeds the macro through real source impedances and loads every output with the y input of a biased conveyor of the same design. Their figures are measured by wbq/post.py with the functions of wbq/measure.py, which tests/ checks against signals with known answers.
