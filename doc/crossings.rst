@@ -41,8 +41,154 @@ after the hp_peak figure was added.
      - ff, 27 C, 1.8 V, high
      - `... --corner ff_high_rc`
 
-Results on the drawn core
--------------------------
+Results after the headroom change
+---------------------------------
+
+The VBN unit at half density and Rq of 31.5 kOhm (see the note on tail and
+pair headroom) changed the drawn conveyor and bias_dist, so every case was
+run again. ddcc and bias_dist are simulated from their extracted layouts,
+bias_ref and ready_det from their schematics. The figures are from `make
+crossings` at commit c08540b on 2026-12-25 (about 40 minutes). Figures
+that miss a row are marked with an asterisk, and the rows judged at typical
+only are recorded without a mark.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_m40c_1v98
+     - ff_85c_1v62
+     - ff_m40c_1v62
+     - ff_m40c_1v98
+     - ss_85c_1v62
+     - ss_low_rc
+     - ff_high_rc
+   * - fo, MHz (fo, 1.19 to 1.99)
+     - 1.237
+     - 1.982
+     - 2.052 *
+     - 2.039 *
+     - 1.194
+     - 2.029 *
+     - 1.204
+   * - Q (q, 0.85 to 1.2)
+     - 0.962
+     - 0.979
+     - 0.956
+     - 0.956
+     - 0.983
+     - 0.962
+     - 0.984
+   * - HP at 10 fo, dB (hp_pass, -1 to 1, judged at tt)
+     - -0.94
+     - +1.39
+     - +3.04
+     - +1.86
+     - -0.58
+     - +2.08
+     - -0.60
+   * - LP at 10 fo, dB (lp_stop, at most -30, judged at tt)
+     - -32.9
+     - -30.7
+     - -27.9
+     - -29.4
+     - -34.4
+     - -29.7
+     - -34.3
+   * - HP peak above 3 fo, dB (hp_peak, at most 2.3)
+     - 2.56 *
+     - 1.52
+     - 3.89 *
+     - 4.04 *
+     - -0.01
+     - 2.96 *
+     - 0.56
+   * - Follower phase margin, deg (ddcc_pm, at least 45)
+     - 82.4
+     - 76.1
+     - 72.9
+     - 74.1
+     - 84.1
+     - 75.2
+     - 84.0
+   * - Least Vds - Vdsat, mV (ddcc_headroom, at least 0)
+     - 60.7
+     - -40.9 *
+     - -2.3 *
+     - 45.7
+     - -13.6 *
+     - -0.8 *
+     - 11.9
+   * - IREF, uA (ref_op and ref_ramp, at least 3)
+     - 8.12
+     - 12.55
+     - 9.29
+     - 10.25
+     - 9.60
+     - 13.94
+     - 7.61
+   * - A and LP kick, mV (release_kick, at most 10)
+     - 2.4
+     - 5.0
+     - 27.1 *
+     - 3.4
+     - 3.2
+     - 4.4
+     - 3.0
+   * - READY, us (wake_ready, at most 2.5)
+     - 1.26
+     - 0.83
+     - 0.92
+     - 0.81
+     - 1.31
+     - 0.82
+     - 1.27
+   * - READY after bias settled, us (ready_after_bias, at least 0)
+     - 0.46
+     - 0.57
+     - 0.36
+     - 0.29
+     - 0.61
+     - 0.34
+     - 0.52
+   * - READY faults (ready_every_wake, none)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - BP settled, us (wake_bp, at most 2.5)
+     - 1.60
+     - 1.01
+     - 1.00
+     - 1.01
+     - 1.61
+     - 1.01
+     - 1.61
+   * - Later of the two, us (wake_fast, stretch, at most 1.5)
+     - 1.60 *
+     - 1.01
+     - 1.00
+     - 1.01
+     - 1.61 *
+     - 1.01
+     - 1.61 *
+
+The headroom change raised the least Vds - Vdsat at every crossing (from
+-53.8 to -40.9 mV at ff, 85 C, 1.62 V, and from -26.9 to -13.6 mV at ss,
+85 C, 1.62 V) but does not bring the crossings at 1.62 V with low resistors
+inside the row. The other misses are those of the drawn core before it,
+with figures within a few percent: fo at the fast cold crossings and at
+ss_low_rc, HP peaking at the fast cold crossings, at ss_low_rc and at ss,
+-40 C, 1.98 V, the release kick at ff, -40 C, 1.62 V, and the stretch wake
+time with high passives. The causes are given under the drawn core below.
+Each miss is listed in signoff/pending with its figure. READY rises after
+every release in every case.
+
+Drawn core, before the headroom change
+--------------------------------------
 
 ddcc and bias_dist are simulated from their extracted layouts, bias_ref and
 ready_det from their schematics. The figures are from `make crossings` on
@@ -237,7 +383,7 @@ the BP peak at typical only, so they are recorded here without a mark.
 Misses on the drawn core
 ------------------------
 
-Each miss below is listed in signoff/pending with its figure.
+The misses of the drawn core before the headroom change, with their causes.
 
 - fo at ff, -40 C (2.055 MHz at 1.62 V, 2.041 MHz at 1.98 V) and at
   ss_low_rc (2.030 MHz). The low passive corner puts fo over 1.99 MHz below

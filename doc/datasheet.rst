@@ -127,15 +127,18 @@ corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors
 high) and ff_hot (1.98 V, 85 C, low). Min and max are taken over those
 corners and typ is tt. ddcc and bias_dist are simulated from their drawn and
 extracted layouts and bias_ref and ready_det from their schematics, between
-the schematic resistors and capacitors of the filter. The From column gives
-the netlist as signoff reports it. Every bench feeds VIN1 and VCM through
+the schematic resistors and capacitors of the filter. The From column says
+whether a figure comes from these transistors (drawn core) or from the
+model. Signoff's own table calls every transistor figure "on the schematic",
+since two cells are still schematic. Every bench feeds VIN1 and VCM through
 50 Ohm and PD through 1 kOhm with a 1 ns edge, and loads each output with the
 y input of a biased conveyor of the same design and 30 fF.
 
 .. include:: datasheet_table.rst
 
-The table and the curves below come from `signoff run signoff/wakebiquad.toml` at commit c08540b (2026-12-25), the
-same run that the pictures name. The LP offset is the worst of the 30
+The table and the curves below come from `signoff run
+signoff/wakebiquad.toml` at commit c08540b (2026-12-25), the run that the
+pictures name. The LP offset is the worst of the 30
 fixed-seed mismatch samples at tt, and the reference current is the least of
 the .op and the 20 us supply ramp at each corner.
 
@@ -268,9 +271,9 @@ ngspice gives noise only by .noise, so every noise figure here is a .noise
 estimate. The .noise of the whole macro (bench noise, VIN1 to BP) gives
 243 uVrms from 10 kHz to 10 MHz at tt. The model's estimate, which
 propagates one conveyor's .noise densities and the resistors' thermal noise
-through the node equations, gives 227, 187 and 258 uVrms at tt, ss_cold and ff_hot. It misses the stretch limit
-of 150 uVrms at every corner. At tt the model puts 209 uVrms in the conveyors' own x noise
-(43 nV per root Hz referred to y at 1 MHz), 81 uVrms in the z stages' own
+through the node equations, gives 227, 187 and 258 uVrms at tt, ss_cold
+and ff_hot. It misses the stretch limit of 150 uVrms at every corner. At tt
+the model puts 209 uVrms in the conveyors' own x noise (43 nV per root Hz referred to y at 1 MHz), 81 uVrms in the z stages' own
 current noise (3.9 pA per root Hz) and 36 uVrms in the four resistors.
 The input stage and the x loop, not the z stage, set the noise, so a lower
 figure needs more input-pair gm or a lower pair and mirror noise.
@@ -294,8 +297,7 @@ reports that it runs, so it never rises on a half-charged line. BP then
 settles as a Q = 1 biquad from rest, which takes about ln(50) 2Q/w0, 0.8 to
 1.0 us over the corners.
 
-In the same run READY rises 1.03, 1.46 and 0.75 us after
-release at tt, ss_cold and ff_hot, BP is settled within 2% after 1.22, 1.46
+In the same run READY rises 1.03, 1.46 and 0.75 us after release at tt, ss_cold and ff_hot, BP is settled within 2% after 1.22, 1.46
 and 1.17 us, and READY follows the bias current's settling by 0.42 us or
 more. wake_ctrl, run as RTL inside the macro (bench wake_cosim), sees ready
 27 to 49 clock cycles after wake.
