@@ -22,8 +22,9 @@ through the copied Miller current.
 Attempts
 --------
 
-Each centring below is recorded with its crossing run in the Crossings
-record in doc/.
+The first circuit's figures are those of the plan (wakebiquad
+architecture, section Crossings). The others are recorded with their
+crossing runs in the Crossings record in doc/.
 
 .. list-table::
    :header-rows: 1
