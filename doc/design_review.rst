@@ -202,8 +202,11 @@ built yet, the row says which part will carry it.
      - None taken. With no hold at all the kick is 128 mV at ff_hot and every
        wake row is still met, so a partial kick costs little.
      - `make crossings`. At ff, -40 C and 1.62 V the kick is 14.2 mV on the
-       schematic and 25.9 mV on the drawn core, over the project's 10 mV,
-       and stands in the pending list. BP settles in 1.00 us there.
+       schematic and 27.1 mV on the drawn core after the headroom change,
+       over the project's 10 mV, and stands in the pending list. BP settles
+       in 1.00 us there. The release kick crossing record finds that the
+       hold does not clamp z at 1.62 V, so a longer hold only reads the
+       same transient later.
    * - K5
      - READY flags a settled bias, not a settled filter. READY comes 0.92 us
        after release at tt, while BP can take up to 1.06 us there.
