@@ -238,16 +238,19 @@ def bandpass_response(figures, frequencies, r1=None):
     parts = elements(figures, r1)
     output = []
     for f in frequencies:
-        s = 2j * math.pi * f
-        matrix, drive = node_system(parts, s)
+        value = evaluate_parts(parts, 2j * math.pi * f)
+        matrix, drive = node_system(value)
         v_a = np.linalg.solve(matrix, drive)[0]
-        output.append(evaluate(parts["a21"], s) * parts["load2"] * v_a)
+        output.append(value["a21"] * parts["load2"] * v_a)
     return np.array(output)
 
 
-def node_system(parts, s):
+def evaluate_parts(parts, s):
+    return {key: evaluate(item, s) for key, item in parts.items()}
+
+
+def node_system(value):
     """The node equations at one frequency, unknowns vA, vB and vD."""
-    value = {key: evaluate(item, s) for key, item in parts.items()}
     matrix = np.array([
         [value["y_a"], -value["g1"] * value["a12"], -value["g1"] * value["a13"]],
         [-value["g2"] * value["a21"], value["y_b"], 0],
@@ -283,9 +286,8 @@ def bp_noise(figures, noise, temp_c, band=NOISE_BAND):
         raise ModelError("the noise spectra do not cover the band")
     density = {"x": [], "z": [], "resistors": []}
     for f, en, iz in zip(frequencies[inside], noise["en_x"][inside], noise["in_own"][inside]):
-        s = 2j * math.pi * f
-        matrix, _ = node_system(parts, s)
-        value = {key: evaluate(item, s) for key, item in parts.items()}
+        value = evaluate_parts(parts, 2j * math.pi * f)
+        matrix, _ = node_system(value)
         bp_from_a = value["a21"] * parts["load2"]
 
         def at_bp(node, source):
@@ -586,7 +588,10 @@ def main():
         say(f"rx{k}_ohm", conveyor["rx"])
         say(f"beta{k}", conveyor["beta"])
         say(f"cx{k}_ff", conveyor["cx"] * 1e15)
-        say(f"rz{k}_kohm", 1e-3 / conveyor["gz"] if conveyor["gz"] > 0 else math.inf)
+        if conveyor["gz"] > 0:
+            say(f"rz{k}_kohm", 1e-3 / conveyor["gz"])
+        else:
+            print(f"conveyor {k}: z output conductance {conveyor['gz']:.3g} S, no Rz")
         say(f"cz{k}_ff", conveyor["cz"] * 1e15)
         say(f"cy{k}_ff", max(conveyor["cy"]) * 1e15)
     parts = elements(figures)
@@ -598,6 +603,10 @@ def main():
 
     # FO AND Q
     polynomial = denominator(figures)
+    w_scale = 2 * math.pi * fo_model
+    if not routh_hurwitz(polynomial, w_scale):
+        print("model: the denominator is not stable as built", file=sys.stderr)
+        return 1
     fo_pole, q_pole = filter_poles(polynomial, fo_model)
     say("fo_model_mhz", fo_model / 1e6)
     say("fo_pole_mhz", fo_pole / 1e6)
@@ -609,11 +618,7 @@ def main():
     say("q_error_pct", abs(100 * (q_model / q_filter - 1)))
 
     # ROUTH-HURWITZ ON CZ
-    w_scale = 2 * math.pi * fo_model
     say("denominator_order", polynomial.degree())
-    if not routh_hurwitz(polynomial, w_scale):
-        print("model: the denominator is not stable as built", file=sys.stderr)
-        return 1
     bound = cz_bound(figures, w_scale)
     say("cz_node_d_ff", parts["c_d"] * 1e15)
     if bound is None:
