@@ -62,7 +62,7 @@ rtl/wake_ctrl.sv sequences PD and brings READY into the system clock domain.
 | ready | out | READY through a two-flop synchroniser, both flops held clear while pd is high |
 | fail | out | set 96 cycles (3 us) after pd falls without ready, held until pd falls at the next wake-up |
 
-Its self-checking Icarus testbench and reset test run through tb/run_logic.py, and flow/run_flow.py takes it through the stock OpenROAD flow on sky130hd at 32 MHz with slow and fast corners and a 5% derate (the flow's `make lvs` fails as installed and is skipped). A planted fault, a synchroniser flop left uncleared while pd is high (tests/faults/), must fail the testbench. From `signoff run signoff/wakebiquad.toml`, as run by .ci/run on a clean clone on 2026-12-25:
+Its self-checking Icarus testbench and reset test run through tb/run_logic.py, and flow/run_flow.py takes it through the stock OpenROAD flow on sky130hd at 32 MHz with slow and fast corners and a 5% derate (the flow's `make lvs` fails as installed and is skipped). A planted fault, a synchroniser flop left uncleared while pd is high (tests/faults/), must fail the testbench. From `signoff run signoff/wakebiquad.toml` at commit c08540b on 2026-12-25 (the same figures as the clean-clone CI run of that day):
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -72,7 +72,7 @@ Its self-checking Icarus testbench and reset test run through tb/run_logic.py, a
 | Worst hold slack, slow and fast | at least 0 ns | 0.10 |
 | Routing, DRC and antenna violations | none | 0 |
 
-Inside the whole circuit, benches/wake_cosim.sp runs the RTL in ngspice through d_cosim with Icarus, clocked at 32 MHz with 0.1 ns edges, and drives PD through a bridge with the edges of a sky130hd buf_16. In the same run, ready follows wake by 34, 48 and 26 cycles at tt, ss_cold and ff_hot (at most 82, project row wake_ctrl_ready), and fail never rises (project row wake_ctrl_no_timeout).
+Inside the whole circuit, benches/wake_cosim.sp runs the RTL in ngspice through d_cosim with Icarus, clocked at 32 MHz with 0.1 ns edges, and drives PD through a bridge with the edges of a sky130hd buf_16. In the same run, ready follows wake by 36, 49 and 27 cycles at tt, ss_cold and ff_hot (at most 82, project row wake_ctrl_ready), and fail never rises (project row wake_ctrl_no_timeout).
 
 ## Results
 
