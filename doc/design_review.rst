@@ -187,12 +187,12 @@ built yet, the row says which part will carry it.
        phase only.
      - Risks wake_bp and wake_fast
      - The wake bench now runs the tone at four phases and takes the worst.
-       The hold stays as drawn, since a stiffer hold would add dead time at
-       ss_cold. Over the four phases BP settles in 1.29 us at ss_cold with
-       the hold, with PDB released at once and with PDB released at the end
-       of the fast charge alike (three variants of the wake run at ss_cold,
-       outside CI). Against release at once, the hold costs 0.16 us at tt
-       and 0.11 us at ff_hot.
+       The hold was first left as drawn, since a stiffer hold adds dead
+       time at ss_cold. The release kick at ff, -40 C, 1.62 V (27.1 mV on
+       the drawn core) then needed a hold that clamps at 1.62 V, so XMZP
+       is now a pfet_01v8_lvt. BP at ss_cold now settles in 1.75 us
+       against 1.46 us before, inside wake_bp and over the stretch row
+       wake_fast (release kick crossing record, attempt 3).
      - wake at every corner, worst of four tone phases.
    * - K4
      - The hold is a res_high_po and MIM delay, while the bias lines settle
@@ -201,12 +201,10 @@ built yet, the row says which part will carry it.
      - Minor
      - None taken. With no hold at all the kick is 128 mV at ff_hot and every
        wake row is still met, so a partial kick costs little.
-     - `make crossings`. At ff, -40 C and 1.62 V the kick is 14.2 mV on the
-       schematic and 27.1 mV on the drawn core after the headroom change,
-       over the project's 10 mV, and stands in the pending list. BP settles
-       in 1.00 us there. The release kick crossing record finds that the
-       hold does not clamp z at 1.62 V, so a longer hold only reads the
-       same transient later.
+     - `make crossings`. At ff, -40 C and 1.62 V the kick was 27.1 mV on
+       the drawn core, because the hold did not clamp z at 1.62 V. With
+       the low-threshold PMOS in the z switch it is 2.1 mV there
+       (release kick crossing record, attempt 3).
    * - K5
      - READY flags a settled bias, not a settled filter. READY comes 0.92 us
        after release at tt, while BP can take up to 1.06 us there.

@@ -325,33 +325,166 @@ in attempt 1. The margin at the crossing is small (1.7 mV), and the
 figure there still depends on where the window falls on the filter's own
 settling.
 
+Attempt 3: a hold that clamps at 1.62 V
+---------------------------------------
+
+The PMOS half of the z switch (XMZP, W/L 16/0.5) becomes a
+pfet_01v8_lvt of the same size, with XRH, the HOLD inverter and the NMOS
+half unchanged. With PDB low its gate is at 0 V and its source at ZREF
+(1.0 V), so a standard device has about 1.0 V against a threshold that is
+close to that at -40 C. The low-threshold device has a few hundred
+millivolts of overdrive there and clamps z during the bias boost.
+
+Hand runs of the crossing's schematic release deck, with only the z switch
+edited in the deck's netlist, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - z switch
+     - kick_mv
+   * - as drawn (pfet_01v8 16/0.5, nfet_01v8 8/0.5)
+     - 10.7
+   * - pfet_01v8 64/0.5
+     - 10.8
+   * - nfet_01v8_lvt half
+     - 6.6
+   * - pfet_01v8_lvt half
+     - 1.5
+   * - both halves low-threshold
+     - 1.6
+
+A wider standard PMOS does nothing, so the hold needs a lower threshold and
+not more width. The PMOS half alone does the work, and only that device is
+changed. In layout/ddcc.tcl it keeps its place, next to the pfet_01v8_lvt
+cascode bias devices. `signoff run signoff/ddcc.toml` ends SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Schematic kick_mv
+     - Drawn hold, us
+     - Drawn kick_mv
+   * - ff, -40 C, 1.62 V, low passives
+     - 1.5
+     - 0.36
+     - 2.1
+   * - tt
+     - 1.5
+     - 0.42
+     - 1.9
+   * - ss_cold
+     - 2.1
+     - 0.57
+     - 2.3
+   * - ff_hot
+     - 5.1
+     - 0.34
+     - 5.0
+
+The schematic column is from hand runs of the signoff decks with XMZP
+edited, and the drawn columns from the commands below after `make layout`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake bench, drawn
+     - BP settled, us
+     - READY, us
+     - READY after bias, us
+     - wake_fast, us
+   * - tt
+     - 1.21
+     - 1.03
+     - 0.42
+     - 1.21
+   * - ss_cold
+     - 1.75
+     - 1.46
+     - 0.60
+     - 1.75 *
+
+Commands, with attempt 3 applied::
+
+  make layout
+  signoff run signoff/ddcc.toml -j 1
+  signoff sim signoff/crossings/wakebiquad.toml release --corner ff_hot --at temp=-40 --at vdd=1.62
+  signoff sim signoff/wakebiquad.toml release --corner tt
+  signoff sim signoff/wakebiquad.toml release --corner ss_cold
+  signoff sim signoff/wakebiquad.toml release --corner ff_hot
+  signoff sim signoff/wakebiquad.toml wake --corner tt
+  signoff sim signoff/wakebiquad.toml wake --corner ss_cold
+
+Outcome. The crossing's kick falls from 27.1 to 2.1 mV on the drawn core,
+and every corner's kick falls or stays, since the hold now clamps at
+1.62 V. READY rose after every release. The cost is at ss_cold, where the
+hold now also clamps. The filter no longer runs during the 0.57 us hold,
+so BP settles at 1.75 us (phases 90 and 270 degrees) against 1.46 us
+before, which misses the stretch row wake_fast (1.5 us) while wake_bp
+(2.5 us) keeps 0.75 us of margin. This is the dead time that case K3 of the
+design review weighed.
+
+A shorter hold would give part of it back only by letting the kick in
+again. Hand runs of the drawn decks with the extracted XRH length edited
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - XRH L, um
+     - Crossing hold, us
+     - Crossing kick_mv
+     - tt kick_mv
+     - ss_cold hold, us
+     - ss_cold kick_mv
+     - ff_hot kick_mv
+     - ss_cold BP settled, us
+   * - 600 (built)
+     - 0.36
+     - 2.1
+     - 1.9
+     - 0.57
+     - 2.3
+     - 5.0
+     - 1.75
+   * - 500
+     - 0.31
+     - 6.5
+     - 2.2
+     - 0.49
+     - 2.4
+     - 5.3
+     - 1.60
+   * - 400
+     - 0.25
+     - 50.8
+     - 10.5
+     - 0.40
+     - 11.9
+     - 13.3
+     - not run
+
+BP settling at ss_cold is read as the peak-to-peak over each tone period
+against a 2% band, and with fo at 1.24 MHz under a 1.59 MHz tone the
+envelope beats. The worst phase at 600 um sits at +2.2% until 1.75 us, and
+at 500 um the worst phase moves to 0 degrees and leaves the band at
+1.60 us. Neither meets 1.5 us, and the kick climbs steeply below 500 um.
+
 Conclusion
 ----------
 
-Attempt 2 is the best, and the only one that keeps every row met at the
-signoff corners. It brings the crossing from 27.1 to 8.3 mV on the drawn
-core (3.7 mV on the schematic) with only sizes changed in bias_dist: XRH,
-XMNH1 and XMPH1, drawn in the layout script. The drawn release figures at
-tt, ss_cold and ff_hot are 1.8, 5.0 and 5.0 mV, against 3.5, 8.0 and 5.2 mV
-before.
+Attempt 3 is built. It is the only attempt that removes the cause: at
+1.62 V the hold now clamps z, so the kick taken during the bias boost never
+reaches the integrating capacitors, and the crossing's figure falls from
+27.1 to 2.1 mV on the drawn core. Attempts 1 and 2 met the crossing only
+by reading the same transient later and were not built. The release_kick
+row is met at every signoff corner and at the crossing, and
+crossing_release_kick leaves signoff/pending.
 
-It treats the figure rather than the cause. At 1.62 V the z hold does not
-clamp, so the crossing's kick is the loop's own transient during the bias
-boost, and a later release only reads it later. Adopting it also means
-new hold times and figures in the note on the integrator kick at release
-and in case K4 of the design review.
-
-The proposed next step is a hold that clamps z at 1.62 V. The z switch of
-the conveyor (Z HOLD) then needs gate drive for its NMOS half, or a wider
-PMOS half, so that the kick taken during the bias boost is held off the
-integrating capacitors instead of being read later. A release gated by the
-bias itself, for example CAPH charged from a copy of IREF in place of XRH,
-would also track the bias lines, but it is a new circuit in bias_dist and
-at this case it would only move the window, as the longer hold does. The
-first is a change to the drawn conveyor and the second a new circuit, and
-neither was built.
-
-Neither attempt is built. Both meet the row at the crossing only by reading
-the same transient later, so the design would gain a longer hold at every
-corner without holding the kick off the capacitors. The row stays in
-signoff/pending with 27.1 mV until the clamping hold is built.
+The clamp costs wake time where it now acts and did not before, at 1.62 V.
+At ss_cold BP settles at 1.75 us, inside wake_bp's 2.5 us but over the
+stretch row wake_fast. The bias lines at ss_cold need about 0.45 us before
+z can be let go without a kick of more than 10 mV, and the filter at
+1.24 MHz needs about 1.1 us after that, so the stretch figure at ss_cold
+depends on the bias settling faster, not on the hold.

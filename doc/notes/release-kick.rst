@@ -35,5 +35,7 @@ The project's row release_kick holds this figure to 10 mV. The wake bench,
 worst of four tone phases, gives a settled BP 1.06 us after release at tt,
 1.29 us at ss_cold and 1.02 us at ff_hot. The hold is dead time for a tone
 that is already present, and it costs about 0.16 us at tt against releasing
-z at once. At ss_cold the hold's PMOS alone conducts and the filter starts
-before PDB rises, which the design review's case K3 follows.
+z at once. At ss_cold the hold's PMOS alone conducted and the filter started
+before PDB rose, which the design review's case K3 follows. That PMOS is now
+a low-threshold device, so the hold clamps at 1.62 V as well (see the note on
+the z hold at low supply).

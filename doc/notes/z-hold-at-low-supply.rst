@@ -17,8 +17,10 @@ release.
 Fix
 ---
 
-None built. A longer hold, with or without a skewed HOLD inverter, meets
-the row at the crossing only by reading the same transient later, so it was
-not taken (release kick crossing record in doc/attempts/). A hold that
-clamps at 1.62 V, with gate drive for the NMOS half or a wider PMOS half,
-is the fix, and the crossing stays in signoff/pending until it is drawn.
+The PMOS half of the z switch (XMZP) is now a pfet_01v8_lvt of the same
+16/0.5 size. It clamps z at 1.62 V, and the kick at the crossing is 2.1 mV
+on the drawn core. A wider standard PMOS (64/0.5) changed nothing in a
+hand run, and a longer hold only read the same transient later (release
+kick crossing record in doc/attempts/). The clamp now also acts at ss_cold,
+so BP settles there at 1.75 us against 1.46 us before, over the stretch
+wake figure and inside the 2.5 us limit.
