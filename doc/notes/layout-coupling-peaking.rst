@@ -32,3 +32,9 @@ and C2 shrank to 68.2 um squares to bring fo back. The clean-clone run of
 1.60 dB, and fo of 1.537, 1.244 and 1.957 MHz at tt, ss_cold and ff_hot. A tighter layout with
 quiet tracks between out, mir and X would lower the coupling itself, and
 the compensation would then be sized again.
+
+At the crossing of ff devices, -40 C, 1.98 V and low passives, two empty
+tracks between out, mir, X and Z halved the couplings but left HP peaking
+at 3.41 dB, since the total wiring capacitance on those nets matters more
+than the coupling between them (see the HP peaking crossing record in
+doc/attempts/).
