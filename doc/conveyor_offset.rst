@@ -148,6 +148,6 @@ mirror's diode side (see the notes on headroom bench points and mirror
 cascode headroom). The crossings outside CI and their misses are in the
 Crossings record.
 
-On the drawn conveyor the Miller capacitor is 0.88 pF with 13 kOhm, R4 is
-11.3 kOhm and C1 and C2 are 68.2 um squares (see the note on HP peaking on
-the drawn conveyor).
+On the drawn conveyor the Miller capacitor is 1.15 pF with 10 kOhm, R4 is
+11.7 kOhm and C1 and C2 are 67.9 um squares (see the note on HP peaking on
+the drawn conveyor and the HP peaking crossing record).

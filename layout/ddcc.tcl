@@ -263,14 +263,14 @@ set x [lindex [res xrm1 5p73 $x 19.89 4 vddg sm1 -1] 0]
 set x [lindex [res xrm2 5p73 $x 19.89 4 vddg sm2 -1] 0]
 
 # Compensation, cc runs on metal4 from Rc to the top plate
-lassign [res xrc 1p41 $x 27.48 2 out "" -1] x ends ey
+lassign [res xrc 1p41 $x 20.86 2 out "" -1] x ends ey
 set cc_x [lindex $ends 1]
 stack $cc_x $ey
 square m3 $cc_x $ey 0.3
 square via3 $cc_x $ey 0.16
 set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set params w 21
-dict set params l 21
+dict set params w 24
+dict set params l 24
 place xcc sky130_fd_pr__cap_mim_m3_1 $params $x -1
 rect m4 [expr {$cc_x - 0.3}] [expr {$ey - 0.3}] [expr {$x + 1.0}] [expr {$ey + 0.3}]
 pin X [expr {$x + 5.0}] [expr {$top_base + 0.4}] -1 0

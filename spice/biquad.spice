@@ -13,11 +13,11 @@ xc3 VDD VSS PD PDB VIN2 A VCM BPN D VCM VBN VBNC VBP VBPC ddcc
 XR1 D VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r1-278)/230.3}
 XR2 HP VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r23-278)/230.3}
 XR3 BP VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r23-278)/230.3}
-XR4 BPN VCM VSS sky130_fd_pr__res_high_po W=1.41 L=47.9  ; 11.3 kOhm
+XR4 BPN VCM VSS sky130_fd_pr__res_high_po W=1.41 L=49.5  ; 11.7 kOhm
 
 * INTEGRATING CAPACITORS
-XC1 A VSS sky130_fd_pr__cap_mim_m3_1 W=68.2 L=68.2  ; 9.3 pF
-XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 W=68.2 L=68.2  ; 9.3 pF
+XC1 A VSS sky130_fd_pr__cap_mim_m3_1 W=67.9 L=67.9  ; 9.2 pF
+XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 W=67.9 L=67.9  ; 9.2 pF
 
 * WIRE LOADS
 Cw_a A VSS 40f  ; z1 to C1 and two y inputs

@@ -650,27 +650,75 @@ The first and the last two lines are signoff runs (starting point, attempts
 about 23 um, leaves the crossing at 2.3 dB, so no size of the compensation
 meets both rows with any margin.
 
+Attempt 3 with the clamping hold
+--------------------------------
+
+The z hold that clamps at 1.62 V was then built (attempt 3 of the release
+kick crossing record, a pfet_01v8_lvt PMOS half in the z switch), and
+attempt 3 above was applied on top of it, with the planted fault's patch
+rewritten for the 24 um MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Hold, us
+     - kick_mv
+     - hp_peak, dB
+     - fo, MHz
+   * - ss_cold
+     - 0.57
+     - 2.1
+     -
+     -
+   * - tt
+     - 0.42
+     - 1.8
+     -
+     -
+   * - ff_hot
+     - 0.34
+     - 4.8
+     -
+     -
+   * - ff, -40 C, 1.62 V, low passives
+     - 0.36
+     - 2.4
+     -
+     -
+   * - ff, -40 C, 1.98 V, low passives
+     -
+     -
+     - 1.74
+     - 2.035
+   * - ff, 85 C, 1.62 V, low passives
+     -
+     -
+     - 0.15
+     - 1.988
+
+Commands, on the drawn core after `make layout`::
+
+  signoff sim signoff/wakebiquad.toml release --corner ss_cold
+  signoff sim signoff/wakebiquad.toml release --corner tt
+  signoff sim signoff/wakebiquad.toml release --corner ff_hot
+  signoff sim signoff/crossings/wakebiquad.toml release --corner ff_hot --at temp=-40 --at vdd=1.62
+  signoff sim signoff/crossings/wakebiquad.toml ac --corner ff_hot --at temp=-40
+  signoff sim signoff/crossings/wakebiquad.toml ac --corner ff_hot --at vdd=1.62
+
+With z clamped, the kick at ss_cold is 2.1 mV against the 11.2 mV of
+attempt 3 alone, so the larger Miller current did reach the capacitors
+through the weak hold. The whole run and `make crossings` after this
+change are given in the Crossings record and the README.
+
 Conclusion
 ----------
 
-No attempt is built. The best figure at ff, -40 C, 1.98 V and low passives
-is 1.74 dB on the drawn core (attempt 3: Miller MIM 24 um square, Rc
-10 kOhm, R4 11.7 kOhm, C1 and C2 67.9 um), which also brings the other
-three crossings that missed to 1.83, 0.93 and -0.21 dB and meets every ac,
-ddcc_loop, thd and wake row at tt, ss_cold and ff_hot. It misses
-release_kick at ss_cold with 11.2 mV, most likely because the larger
-Miller current reaches the integrating capacitors through the z hold, which
-does not clamp at 1.62 V.
-
-The quiet tracks named in the notes do not reach the row on their own,
-because the peaking follows the total wiring capacitance on out, mir and X
-more than the coupling between them (3.41 dB with two empty tracks between
-the nets). The compensation does reach it, but the release kick at ss_cold
-and the HP peak at the crossing pull the MIM in opposite directions and
-meet near 23 um, with no margin on either.
-
-The proposed next step is the z hold that clamps at 1.62 V, which the
-release kick crossing record names as its own fix. With z held firmly
-while the bias comes up, the Miller current should no longer set the kick,
-and attempt 3 could then be run again. Until then hp_peak stays in
-signoff/pending with 4.04 dB.
+Attempt 3 is built, on top of the clamping z hold. At ff, -40 C, 1.98 V and
+low passives hp_peak is 1.74 dB on the drawn core, and the release kick at
+ss_cold is 2.1 mV. The quiet tracks named in the notes do not reach the
+row on their own, because the peaking follows the total wiring capacitance
+on out, mir and X more than the coupling between them (3.41 dB with two
+empty tracks between the nets). The compensation does reach it, once the
+hold keeps the Miller current off the integrating capacitors. fo at ff,
+85 C, 1.62 V moves to 1.988 MHz, close to the 1.99 limit.
