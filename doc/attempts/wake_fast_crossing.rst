@@ -206,14 +206,16 @@ delay is 1.47 times longer there. ff_hot, finally, cannot go much below
 Attempts
 --------
 
-All three were run by hand on the drawn core. The decks are those written by
-the signoff commands above, with bias_dist's extracted netlist edited and
-everything else unchanged. The wake runs take the tone phases 0 and 90
-degrees only (at the starting point 180 and 270 degrees gave the same
-figures within 6 ns) and stop at 5 us, with the final envelope taken over
-the last 2 us. The same deck at ff_high_rc without changes gives 1.608 us
-for phase 0, as the signoff run does. Figures that miss a row are marked
-with an asterisk.
+All three were run by hand on the drawn core, with bias_dist's extracted
+netlist edited and everything else unchanged. The release decks are those
+written by the signoff commands above, and rerun without changes at
+ff_high_rc and ss_cold they give the signoff figures. The wake decks are the
+one written for ff_high_rc with the models, temperature and supply of each
+case's release deck. They take the tone phases 0 and 90 degrees only (at the
+starting point 180 and 270 degrees gave the same figures within 6 ns) and
+stop at 5 us, with the final envelope taken over the last 2 us. At
+ff_high_rc without changes this gives 1.608 us for phase 0, as the signoff
+run does. Figures that miss a row are marked with an asterisk.
 
 Attempt 1: shorter hold
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -255,6 +257,37 @@ XRH goes from 600 to 400 um, so every hold is about two thirds as long.
      - 0.25
      - 54.8 *
      -
+
+The whole wake deck of the bench (four phases and the tone-off run), with
+the same edit, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - BP settled, 0, 90, 180 and 270 degrees, us
+     - READY, us
+     - READY after the bias, us
+     - READY faults
+     - wake_fast, us
+   * - ff_high_rc
+     - 0.93, 1.46, 1.29, 1.45
+     - 1.27
+     - 0.53
+     - 0
+     - 1.46
+   * - ss, -40 C, 1.98 V
+     - 0.92, 1.45, 0.92, 1.44
+     - 1.26
+     - 0.46
+     - 0
+     - 1.45
+   * - ss, 85 C, 1.62 V
+     - 1.30, 1.46, 0.94, 1.46
+     - 1.31
+     - 0.62
+     - 0
+     - 1.46
 
 Outcome. wake_fast is met at the three crossings (1.45 to 1.46 us), as the
 analysis predicts for these holds, but release_kick is missed at tt,
@@ -314,14 +347,43 @@ hold its kick needs.
      -
      -
 
-Outcome. release_kick and the wake rows that were run are met at tt,
-ss_cold and ff_hot, but the crossings keep their misses (1.60 to 1.61 us).
-The skew shortens the hold at the crossings by 0.03 to 0.07 us against the
-drawn one, where they need 0.08 to 0.17 us. ss_cold, ff_hot and ff, -40 C,
-1.62 V are at their limits already, so a stronger skew or a shorter XRH has
-no room left. The kick at ff, -40 C, 1.62 V is 27.16 mV against 27.12 mV at
-the starting point. The hand runs of the wake deck leave out its tone-off
-run, so ready_after_bias and ready_every_wake were not run.
+The whole wake deck at the signoff corners, with the same edits, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - BP settled, us
+     - READY, us
+     - READY after the bias, us
+     - READY faults
+     - wake_fast, us
+   * - tt
+     - 1.21
+     - 1.03
+     - 0.42
+     - 0
+     - 1.21
+   * - ss_cold
+     - 1.46
+     - 1.46
+     - 0.60
+     - 0
+     - 1.46
+   * - ff_hot
+     - 1.02
+     - 0.75
+     - 0.48
+     - 0
+     - 1.02
+
+Outcome. release_kick and every wake row are met at tt, ss_cold and ff_hot,
+but the crossings keep their misses (1.60 to 1.61 us). The skew shortens the
+hold at the crossings by 0.03 to 0.07 us against the drawn one, where they
+need 0.08 to 0.17 us. ss_cold, ff_hot and ff, -40 C, 1.62 V are at their
+limits already, so a stronger skew or a shorter XRH has no room left. The
+kick at ff, -40 C, 1.62 V is 27.16 mV against 27.12 mV at the starting
+point. The bias_dist bench was not run.
 
 Attempt 3: fast-charge window length
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -386,11 +448,11 @@ the window moves it out of the way of a hold that ends by 0.45 us.
 Conclusion
 ----------
 
-No attempt meets the crossings without missing a row at the signoff
-corners, so none is kept and no circuit or layout is changed. Attempt 2 is
-the best one that keeps release_kick and the wake rows that were run at tt,
-ss_cold and ff_hot, and it leaves the crossings at 1.60 to 1.61 us. Attempt 1 shows that the filter
-itself can reach 1.46 us at these fo once z is released by about 0.4 us.
+No attempt meets the crossings without missing a row at the signoff corners,
+so none is kept and no circuit or layout is changed. Attempt 2 is the best
+one that keeps release_kick and every wake row at tt, ss_cold and ff_hot,
+and it leaves the crossings at 1.60 to 1.61 us. Attempt 1 shows that the
+filter itself can reach 1.46 us at these fo once PDB rises by about 0.4 us.
 
 With the drawn bias the row is out of reach by hold or window changes. The
 filter needs 1.21 to 1.25 us from the release of z at fo of 1.19 to 1.24
@@ -398,8 +460,9 @@ MHz, so z must be free by about 0.35 us, while at the same cases the lines
 arrive only 0.25 to 0.3 us after release and the end of the fast-charge
 window disturbs IREF and the lines for another 0.2 us. Reaching 1.5 us needs
 a bias that is up without a step by about 0.25 us at high passives, for
-example a faster start of IREF, whose node carries the gates of the
-window's large feed copies, and a window that ends without disturbing IREF.
+example a faster start of IREF, whose node also carries the gates of the
+window's feed copies (W 64 um, L 4 um, for VBN and VBNC), and a window that
+ends without disturbing IREF.
 Neither was built, so the row stays in signoff/pending.
 
 A z switch that clamps at 1.62 V changes the cases at low supply. ss_cold
