@@ -51,9 +51,10 @@ XMNW4 BST BSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd
 
 * BOOST COPIES
 * Each line gets NB more copies of both its feed and its diode, so the
-* boosted line already sits at its final voltage and the window can end
-* without a step. The switches sit in the sources, where their gate
-* drive is full and their charge does not land on the line.
+* boosted line sits near its final voltage when the window ends. On the
+* drawn core VBPC still steps by up to 14% there. The switches sit in the
+* sources, where their gate drive is full and their charge does not land
+* on the line.
 XMPNB VBN IREF SPN VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMSPN SPN BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMNNB VBN VBN SNN VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
