@@ -24,7 +24,7 @@ xdut vdd 0 pd iref pdb vbn vbnc vbp vbpc irpl bias_dist
 * LINE LOADS
 cvbn vbn 0 3p
 cvbnc vbnc 0 0.5p
-cvbp vbp 0 0.5p
+cvbp vbp 0 1.1p
 cvbpc vbpc 0 0.5p
 cpdb pdb 0 0.15p
 
@@ -32,7 +32,7 @@ cpdb pdb 0 0.15p
 XMS ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMK nd vbnc ns 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rnd vload nd 40k
-XMPS ps vbp vload vload sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPS ps vbp vload vload sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 rps ps 0 40k
 
 * MIRROR UNIT ON VBPC

@@ -11,7 +11,7 @@ vpdb pdb 0 {vdd}
 ibn vdd vbn 10u
 XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 ibp vbp 0 10u
-XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 ibnc vdd vbnc 10u
 XBNCT vbnc vbnc ncs 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBNCB ncs vbnc snu 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -56,10 +56,10 @@ eq1g q1g 0 xd1.pc1 0 1
 eq2g q2g 0 xd1.pc2 0 1
 eqo qo 0 xd1.out 0 1
 eqm qm 0 xd1.mir 0 1
-XCR1 qo q1g r1d 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
-XCR2 qm q1g r2d 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
-XCR3 qo q2g r3d 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
-XCR4 qm q2g r4d 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
+XCR1 qo q1g r1d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
+XCR2 qm q1g r2d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
+XCR3 qo q2g r3d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
+XCR4 qm q2g r4d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
 ep1s p1s 0 xd1.sm1 0 1
 ep2s p2s 0 xd1.sm2 0 1
 ep1d p1d 0 xd1.m1 0 1

@@ -179,7 +179,9 @@ only are recorded without a mark.
 The headroom change raised the least Vds - Vdsat at every crossing (from
 -53.8 to -40.9 mV at ff, 85 C, 1.62 V, and from -26.9 to -13.6 mV at ss,
 85 C, 1.62 V) but does not bring the crossings at 1.62 V with low resistors
-inside the row. The other misses are those of the drawn core before it,
+inside the row. The DDCC headroom crossing record in doc/attempts/ brings the
+three crossings at 1.62 V inside it on the drawn core, in ddcc_loop runs at
+each case. The other misses are those of the drawn core before it,
 with figures within a few percent: fo at the fast cold crossings and at
 ss_low_rc, HP peaking at the fast cold crossings, at ss_low_rc and at ss,
 -40 C, 1.98 V, the release kick at ff, -40 C, 1.62 V, and the stretch wake

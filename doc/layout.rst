@@ -19,7 +19,7 @@ schematics.
      - Devices
      - Own row
    * - ddcc
-     - 285.6 x 80.5 um
+     - 280.8 x 68.3 um
      - 47
      - pm_drawn, the follower's phase margin under its filter loads
        (ddcc_block bench, bias lines from bench replicas at 10 uA)
@@ -67,7 +67,7 @@ interleaved. The quad dummies have gate, drain and source on VSS. The header,
 the power-down devices and the z hold sit at the left edge, and the Miller
 MIM with its resistor at the right. Magic extracts a bent res_high_po longer
 or shorter than its drawn segments, so each segment length is set for the
-extracted L to match the schematic, within 0.03%. Metal 5 is left free for
+extracted L to match the schematic, within 0.05%. Metal 5 is left free for
 the macro above.
 
 bias_dist

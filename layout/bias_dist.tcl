@@ -235,8 +235,8 @@ mos XMKPC pfet_01v8 1 0.5 1 {VDD VBPC} PDBI VDD
 mos XMSPN pfet_01v8 8 0.5 2 {VDDG SPN} BSTB VDD
 mos XMSPC pfet_01v8 8 0.5 2 {VDDG SPC} BSTB VDD
 mos XMSPP pfet_01v8 8 0.5 2 {VDDG SPP} BSTB VDD
-mos XMPPB pfet_01v8_lvt 4 1 4 {SPP VBP} VBP VDD
-mos XMPP pfet_01v8_lvt 4 1 1 {VDDG VBP} VBP VDD
+mos XMPPB pfet_01v8_lvt 6 1.5 4 {SPP VBP} VBP VDD
+mos XMPP pfet_01v8_lvt 6 1.5 1 {VDDG VBP} VBP VDD
 mos XMPQT pfet_01v8_lvt 6 0.5 2 {PQS VBPC} VBPC VDD
 mos XMPQB pfet_01v8_lvt 5 1 1 {SQU PQS} VBPC VDD
 mos XMPQTB pfet_01v8_lvt 6 0.5 8 {PQSB VBPC} VBPC VDD

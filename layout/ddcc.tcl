@@ -154,7 +154,7 @@ proc fingers {name model x w l cells} {
 # length, so every l below is chosen for Magic to extract the schematic's L.
 proc res {name size x l nx a b {side 1}} {
     global gap
-    set w [dict get {1p41 1.41 2p85 2.85 5p73 5.73} $size]
+    set w [dict get {0p35 0.35 1p41 1.41 2p85 2.85 5p73 5.73} $size]
     set params [sky130::sky130_fd_pr__res_high_po_${size}_defaults]
     dict set params l $l
     dict set params nx $nx
@@ -164,8 +164,9 @@ proc res {name size x l nx a b {side 1}} {
     set ex [expr {($nx - 1) * ($w + 0.48) / 2.0}]
     set ends {}
     foreach net [list $a $b] xe [list [expr {$cx - $ex}] [expr {$cx + $ex}]] {
-        rect mcon [expr {$xe - $w / 2.0 + 0.15}] [expr {$ey - 0.6}] [expr {$xe + $w / 2.0 - 0.15}] [expr {$ey + 0.6}]
-        rect m1 [expr {$xe - $w / 2.0 + 0.09}] [expr {$ey - 0.66}] [expr {$xe + $w / 2.0 - 0.09}] [expr {$ey + 0.66}]
+        set half [expr {max($w / 2.0 - 0.15, 0.085)}]  ;# one column of cuts on a 0.35 um head
+        rect mcon [expr {$xe - $half}] [expr {$ey - 0.6}] [expr {$xe + $half}] [expr {$ey + 0.6}]
+        rect m1 [expr {$xe - $half - 0.06}] [expr {$ey - 0.66}] [expr {$xe + $half + 0.06}] [expr {$ey + 0.66}]
         if {$net ne ""} {pin $net $xe $ey $side}
         lappend ends $xe
     }
@@ -198,10 +199,10 @@ set x [mos xmko sky130_fd_pr__nfet_01v8 $x 1 0.5 1 out PD VSS]
 set x [mos xmzn sky130_fd_pr__nfet_01v8 $x 4 0.5 2 Z pdh ZREF]
 set x [mos xmrn sky130_fd_pr__nfet_01v8 $x 2 1 4 pref VBN VSS]
 set x [mos xmt1 sky130_fd_pr__nfet_01v8 $x 2 1 20 tail1 VBN VSS]
-set x [mos xmq1 sky130_fd_pr__nfet_01v8_lvt $x 10 1 1 pc1 pc1 rq1]
-set x [lindex [res xrq1 1p41 $x 23.16 6 rq1 tail1] 0]
-set x [mos xq1 sky130_fd_pr__nfet_01v8_lvt $x 10 1 2 out pc1 p1]
-set x [mos xq2 sky130_fd_pr__nfet_01v8_lvt $x 10 1 2 mir pc1 p2]
+set x [mos xmq1 sky130_fd_pr__nfet_01v8_lvt $x 5 5 2 pc1 pc1 rq1]
+set x [lindex [res xrq1 0p35 $x 13.37 2 rq1 tail1] 0]
+set x [mos xq1 sky130_fd_pr__nfet_01v8_lvt $x 10 0.5 2 out pc1 p1]
+set x [mos xq2 sky130_fd_pr__nfet_01v8_lvt $x 10 0.5 2 mir pc1 p2]
 
 # Input quad, dummy A B C D D C B A dummy
 set dummy {VSS VSS VSS}
@@ -211,10 +212,10 @@ set c {p3 Y3 tail2}
 set d {p4 X tail2}
 set x [fingers xin sky130_fd_pr__nfet_01v8_lvt $x 5 5 [list $dummy $a $b $c $d $d $c $b $a $dummy]]
 
-set x [mos xq3 sky130_fd_pr__nfet_01v8_lvt $x 10 1 2 out pc2 p3]
-set x [mos xq4 sky130_fd_pr__nfet_01v8_lvt $x 10 1 2 mir pc2 p4]
-set x [lindex [res xrq2 1p41 $x 23.16 6 rq2 tail2] 0]
-set x [mos xmq2 sky130_fd_pr__nfet_01v8_lvt $x 10 1 1 pc2 pc2 rq2]
+set x [mos xq3 sky130_fd_pr__nfet_01v8_lvt $x 10 0.5 2 out pc2 p3]
+set x [mos xq4 sky130_fd_pr__nfet_01v8_lvt $x 10 0.5 2 mir pc2 p4]
+set x [lindex [res xrq2 0p35 $x 13.37 2 rq2 tail2] 0]
+set x [mos xmq2 sky130_fd_pr__nfet_01v8_lvt $x 5 5 2 pc2 pc2 rq2]
 set x [mos xmt2 sky130_fd_pr__nfet_01v8 $x 2 1 20 tail2 VBN VSS]
 
 # X and Z drivers
@@ -235,8 +236,8 @@ set x [mos xmkm sky130_fd_pr__pfet_01v8 $x 1 0.5 1 mir pdl vddg]
 set x [mos xmkr sky130_fd_pr__pfet_01v8 $x 1 0.5 1 pref pdl vddg]
 set x [mos xmph sky130_fd_pr__pfet_01v8 $x 1 0.5 1 pdh PDB VDD]
 set x [mos xmzp sky130_fd_pr__pfet_01v8 $x 8 0.5 2 Z PDB ZREF]
-set x [mos xmb1 sky130_fd_pr__pfet_01v8_lvt $x 4 1 1 pc1 VBP vddg]
-set x [mos xmb2 sky130_fd_pr__pfet_01v8_lvt $x 4 1 1 pc2 VBP vddg]
+set x [mos xmb1 sky130_fd_pr__pfet_01v8_lvt $x 6 1.5 1 pc1 VBP vddg]
+set x [mos xmb2 sky130_fd_pr__pfet_01v8_lvt $x 6 1.5 1 pc2 VBP vddg]
 set x [mos xmrp sky130_fd_pr__pfet_01v8 $x 16 2 1 pref pref srp]
 
 # X and Z standing sources

@@ -27,7 +27,7 @@ XRNC SNU VSS VSS sky130_fd_pr__res_high_po W=1.41 L=53.1  ; 12.5 kOhm, the drive
 
 * VBP LINE
 XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMPP VBP VBP VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPP VBP VBP VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * VBPC LINE
 XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -68,7 +68,7 @@ XMSNC SNC BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=
 
 XMNPB VBP VBN SNP VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 XMSNP SNP BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMPPB VBP VBP SPP VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMPPB VBP VBP SPP VDD sky130_fd_pr__pfet_01v8_lvt L=1.5 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 XMSPP SPP BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 XMNQB VBPC VBN SNQ VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22

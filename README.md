@@ -104,7 +104,7 @@ The datasheet (doc/datasheet.rst) gives the characteristics with min, typical an
 | Model fo against the transistors (model) | at most 3% | 1.06 | 0.98 | 1.16 |
 | BP noise, 10 kHz to 10 MHz, model's .noise estimate (stretch) | at most 150 uV | 227 | 187 | 258 |
 
-The LP offset's signed sigma is 5.6 mV over the 30 samples at tt, with a mean of -2.9 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.2% and Q within 3% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
+The LP offset's signed sigma is 5.6 mV over the 30 samples at tt, with a mean of -2.9 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings with 1.62 V it is met since the cascode bias diode became a pair device (the DDCC headroom crossing record in doc/attempts/). The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.2% and Q within 3% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
 
 ## Sign-off
 
