@@ -29,7 +29,7 @@ cvbpc vbpc 0 0.5p
 cpdb pdb 0 0.15p
 
 * UNIT SINK AND SOURCE
-XMS ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMS ns vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.9 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMK nd vbnc ns 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rnd vload nd 40k
 XMPS ps vbp vload vload sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -41,7 +41,7 @@ rps ps 0 40k
 XRMU vload ms 0 sky130_fd_pr__res_high_po W=1.41 L=64.0
 XMPM md mg ms vload sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMPK mg vbpc md vload sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMSM mg vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMSM mg vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.9 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * READY_DET REPLICA DIODE
 virpl vload irs 0

@@ -9,7 +9,7 @@ vpdb pdb 0 {vdd}
 * The lines copy bias_dist's unit feeds and replicas at a fixed 10 uA, so
 * the row judges the drawn conveyor and not the reference.
 ibn vdd vbn 10u
-XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.9 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 ibp vbp 0 10u
 XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 ibnc vdd vbnc 10u

@@ -70,8 +70,8 @@ XKR1 qm vbpc p1d vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=4
 XKR2 qo vbpc p2d vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=4
 et1d t1d 0 xd1.tail1 0 1
 et2d t2d 0 xd1.tail2 0 1
-XTR1 t1d vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=20
-XTR2 t2d vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=20
+XTR1 t1d vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.9 W=40 nf=20
+XTR2 t2d vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.9 W=40 nf=20
 
 * PORT FIGURES
 * x and z each return to VCM through a 0 V source, so their currents can be read.

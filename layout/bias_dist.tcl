@@ -185,16 +185,16 @@ set next [channel]
 # NMOS
 begin_row $next
 mos XMSNN nfet_01v8 4 0.5 2 {VSS SNN} BST VSS
-mos XMNNB nfet_01v8 2 1 16 {SNN VBN} VBN VSS
-mos XMNN nfet_01v8 2 1 4 {VSS VBN} VBN VSS
+mos XMNNB nfet_01v8 2 0.9 16 {SNN VBN} VBN VSS
+mos XMNN nfet_01v8 2 0.9 4 {VSS VBN} VBN VSS
 mos XMKN nfet_01v8 2 0.5 1 {VSS VBN} PDI VSS
-mos XMNP nfet_01v8 2 1 4 {VSS VBP} VBN VSS
-mos XMNPB nfet_01v8 2 1 16 {SNP VBP} VBN VSS
+mos XMNP nfet_01v8 2 0.9 4 {VSS VBP} VBN VSS
+mos XMNPB nfet_01v8 2 0.9 16 {SNP VBP} VBN VSS
 mos XMSNP nfet_01v8 4 0.5 2 {VSS SNP} BST VSS
 mos XMSNQ nfet_01v8 4 0.5 2 {VSS SNQ} BST VSS
-mos XMNQB nfet_01v8 2 1 16 {SNQ VBPC} VBN VSS
-mos XMNQ nfet_01v8 2 1 4 {VSS VBPC} VBN VSS
-mos XMNR nfet_01v8 2.1 1 4 {VSS IRPL} RG VSS
+mos XMNQB nfet_01v8 2 0.9 16 {SNQ VBPC} VBN VSS
+mos XMNQ nfet_01v8 2 0.9 4 {VSS VBPC} VBN VSS
+mos XMNR nfet_01v8 2.1 0.9 4 {VSS IRPL} RG VSS
 mos XMKR nfet_01v8 1 0.5 1 {VSS RG} PDI VSS
 mos XMNCT nfet_01v8 2 0.5 1 {NCS VBNC} VBNC VSS
 mos XMNCB nfet_01v8 1 4 1 {SNU NCS} VBNC VSS

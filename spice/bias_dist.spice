@@ -17,7 +17,7 @@ XMPI IREF IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.6
 
 * VBN LINE
 XMPN VBN IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMNN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.9 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * VBNC LINE
 XMPC VBNC IREF VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -26,11 +26,11 @@ XMNCB NCS VBNC SNU VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XRNC SNU VSS VSS sky130_fd_pr__res_high_po W=1.41 L=53.1  ; 12.5 kOhm, the drivers' 2.5 kOhm drop at a fifth of their current
 
 * VBP LINE
-XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.9 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMPP VBP VBP VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * VBPC LINE
-XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMNQ VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.9 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMPQT VBPC VBPC PQS VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  ; mirror cascode at a quarter of its current
 XMPQB PQS VBPC SQU VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; in triode, sets the mirror's Vsd
 XRPQ VDDG SQU VSS sky130_fd_pr__res_high_po W=1.41 L=64.0  ; 15 kOhm, the mirror's 0.15 V drop at a quarter of its current
@@ -57,7 +57,7 @@ XMNW4 BST BSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd
 * on the line.
 XMPNB VBN IREF SPN VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMSPN SPN BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMNNB VBN VBN SNN VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+XMNNB VBN VBN SNN VSS sky130_fd_pr__nfet_01v8 L=0.9 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 XMSNN SNN BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 XMPCB VBNC IREF SPC VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
@@ -67,12 +67,12 @@ XMNCBB NCSB VBNC SNCR VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=4 ad=1.16 as=1.16 p
 XRNCB SNCR SNC VSS sky130_fd_pr__res_high_po W=1.41 L=39.6
 XMSNC SNC BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-XMNPB VBP VBN SNP VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+XMNPB VBP VBN SNP VSS sky130_fd_pr__nfet_01v8 L=0.9 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 XMSNP SNP BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPPB VBP VBP SPP VDD sky130_fd_pr__pfet_01v8_lvt L=1.5 W=24 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 XMSPP SPP BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-XMNQB VBPC VBN SNQ VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+XMNQB VBPC VBN SNQ VSS sky130_fd_pr__nfet_01v8 L=0.9 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 XMSNQ SNQ BST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPQTB VBPC VBPC PQSB VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=8 ad=6.96 as=7.83 pd=55.74 ps=62.7
 XMPQBB PQSB VBPC SPQR VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=3.48 pd=22.9 ps=27.48
@@ -84,7 +84,7 @@ XMSPQ SPQ BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 
 * threshold is crossed on the steep part of the RC rise and not on its tail.
 XRR VBN RG VSS sky130_fd_pr__res_high_po W=0.35 L=160
 XCR RG VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8.4 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34  ; 5% over the unit
+XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=0.9 W=8.4 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34  ; 5% over the unit
 
 * CONVEYOR RELEASE
 * PDB rises about twice the boost window after release. Until then the

@@ -597,6 +597,96 @@ offset of 11.4 mV against 20 and a signed sigma of 4.5 mV (15.3 and
 cascodes and the pair drain bias changed. The other corners were not run
 for offset.
 
+Second tail at ss devices with low resistors
+--------------------------------------------
+
+After attempt 3 the one case left is ss_low_rc (ss devices, 27 C, 1.8 V,
+low passives), at the second tail with y3 at VCM - 0.1 V. The low resistors
+raise IREF to about 14 uA there, so the tails carry their most current
+while the slow pair needs its largest Vgs, and the tail's Vds is y3 less
+that Vgs. The schematic gives +0.03 mV and the drawn core -0.5 mV. Only
+the tail's Vdsat can move, and it falls with the current density of every
+device on VBN, since the tails mirror the VBN unit.
+
+Two hand runs of the schematic ddcc_loop deck at ss_low_rc, with the
+devices edited in the deck's netlist and the tail replicas XTR1 and XTR2
+following, compared the ways to lower that density:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to every VBN-gated device
+     - vds_margin_mv
+     - gain150_ratio
+   * - none
+     - 0.0
+     - 0.881
+   * - L from 1 to 0.9 um
+     - 4.7
+     - 0.882
+   * - W 10% larger
+     - 4.0
+     - 0.882
+
+The shorter L gives more and keeps the cells' height, so it is built: the
+tails XMT1 and XMT2, XMRN, and in bias_dist XMNN, XMNP, XMNQ, their boost
+copies and XMNR go to L = 0.9 um, with the bench stand-ins (XTR1, XTR2,
+XMS, XMSM and XBN) following. The same edit at tt, ss_cold and ff_hot moved
+the schematic margins by +0.02, +0.04 and +0.40 mV. Both cells end SIGNOFF
+PASS after `make layout`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, drawn
+     - vds_margin_mv
+     - gain150_ratio
+     - pm_deg
+   * - ss_low_rc
+     - 4.2
+     - 0.884
+     -
+   * - ff, 85 C, 1.62 V, low passives
+     - 5.7
+     -
+     -
+   * - ss, 85 C, 1.62 V, high passives
+     - 6.9
+     -
+     -
+   * - ff, -40 C, 1.62 V, low passives
+     - 15.8
+     -
+     -
+   * - tt
+     - 38.7
+     - 0.850
+     - 82.1
+   * - ss_cold
+     - 5.1
+     - 0.705
+     - 83.6
+   * - ff_hot
+     - 8.2
+     - 0.906
+     - 79.4
+
+These drawn figures also carry the compensation of the HP peaking crossing
+record (1.15 pF with 10 kOhm), which lowers pm_deg against the table of
+attempt 3.
+
+Commands::
+
+  signoff run signoff/ddcc.toml -j 1
+  signoff run signoff/bias_dist.toml -j 1
+  signoff sim signoff/crossings/wakebiquad.toml ddcc_loop --corner ss_low_rc
+  signoff sim signoff/crossings/wakebiquad.toml ddcc_loop --corner ff_hot --at vdd=1.62
+  signoff sim signoff/crossings/wakebiquad.toml ddcc_loop --corner ss_cold --at temp=85
+  signoff sim signoff/crossings/wakebiquad.toml ddcc_loop --corner ff_hot --at temp=-40 --at vdd=1.62
+  signoff sim signoff/wakebiquad.toml ddcc_loop --corner tt
+  signoff sim signoff/wakebiquad.toml ddcc_loop --corner ss_cold
+  signoff sim signoff/wakebiquad.toml ddcc_loop --corner ff_hot
+
 Conclusion
 ----------
 
@@ -616,5 +706,5 @@ tt. It is kept. The changes are:
 
 The margins are thin at four cases at once (5 to 8 mV drawn), and
 gain150_ratio at ss_cold (0.703 drawn) still binds any further move of
-the pair drains. ss_low_rc at 1.8 V keeps its tail limit of -0.5 mV, which
-stands in the pending list.
+the pair drains. ss_low_rc at 1.8 V, whose limit is the second tail, is met
+with the VBN devices at L = 0.9 um (4.2 mV drawn).
