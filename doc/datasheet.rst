@@ -137,7 +137,7 @@ y input of a biased conveyor of the same design and 30 fF.
 .. include:: datasheet_table.rst
 
 The table and the curves below come from `signoff run
-signoff/wakebiquad.toml` at commit c08540b (2026-12-25), the run that the
+signoff/wakebiquad.toml` at commit 4d539df (2026-12-25), the run that the
 pictures name. The LP offset is the worst of the 30
 fixed-seed mismatch samples at tt, and the reference current is the least of
 the .op and the 20 us supply ramp at each corner.
@@ -153,7 +153,7 @@ The model (wbq/model.py, bench model) predicts fo, Q and BP noise from the
 conveyors' own figures. At each corner it simulates the three conveyors under
 their filter loads and reads the complex y-to-x gain of each input, Rx, the
 x-to-z current gain, the capacitance at x whose current z copies (Cx, about
-2 pF including the 0.88 pF compensation capacitor, the pin wire and the next
+2.5 pF including the 1.15 pF compensation capacitor, the pin wire and the next
 stage), Rz, Cz and each Cy, near fo. It solves the filter's full denominator
 with those figures and the conveyors' lags, and runs the filter's own ac at
 the same corner for comparison.
@@ -167,62 +167,62 @@ the same corner for comparison.
      - ff_hot
    * - fo, model (MHz)
      - 1.519
-     - 1.231
-     - 1.933
+     - 1.229
+     - 1.936
    * - fo, transistors (MHz)
-     - 1.535
-     - 1.243
-     - 1.956
+     - 1.533
+     - 1.240
+     - 1.957
    * - fo error (%, model_fo, at most 3)
-     - 1.06
-     - 0.98
-     - 1.16
+     - 0.95
+     - 0.90
+     - 1.05
    * - Q, model
-     - 0.996
-     - 0.983
      - 1.009
+     - 0.990
+     - 1.027
    * - Q, transistors
-     - 0.975
-     - 0.964
-     - 0.981
+     - 0.980
+     - 0.966
+     - 0.990
    * - Cx of DDCC1 (pF)
-     - 2.05
-     - 2.23
-     - 1.90
-   * - y-to-x gain of DDCC2 at fo, magnitude and phase (deg)
-     - 0.991, -7.1
-     - 0.993, -6.2
-     - 0.989, -8.2
+     - 2.46
+     - 2.70
+     - 2.27
+   * - y1-to-x gain of DDCC2 at fo, magnitude and phase (deg)
+     - 0.988, -8.9
+     - 0.990, -7.8
+     - 0.986, -10.1
    * - Rx (Ohm) of DDCC1
-     - 56
-     - 58
-     - 55
+     - 74
+     - 75
+     - 74
    * - Rz (MOhm) of DDCC1
-     - 3.1
-     - 3.6
+     - 3.0
+     - 3.5
      - 2.4
    * - Cz, Cy (fF) of DDCC1
-     - 198, 198
-     - 203, 204
-     - 195, 199
+     - 195, 195
+     - 199, 205
+     - 191, 196
    * - C1' (pF)
-     - 9.98
-     - 11.10
-     - 8.92
+     - 9.88
+     - 11.00
+     - 8.84
 
 The figures are those of bench model in the same run.
 
-The model predicts fo about 1% low and Q about 2 to 3% high at every corner.
+The model predicts fo about 1% low and Q about 2.5 to 3.7% high at every corner.
 The Routh-Hurwitz test on the seventh-order denominator, with the node D
 capacitance as the variable, finds it stable for every value up to 10^6 times
-the present 0.30 pF at each corner. The conveyors' lag alone would bound it
+the present 0.29 to 0.30 pF at each corner. The conveyors' lag alone would bound it
 (tests/test_model.py shows the bound with lagging ideal conveyors),
 but the Miller current that z copies leads by more than the followers lag,
 so the loop through A and B stays damped even with node D shorted.
 
 Q against R1 is the clearest sign of that copied current. At high Q the
 filter falls well short of R4/R1, and the model follows the transistors
-within 2.2% from R1 = 2 to 10 kOhm. The cited paper, "Tunable
+within 2.9% from R1 = 2 to 10 kOhm. The cited paper, "Tunable
 Versatile High Input Impedance Voltage-Mode Universal Biquadratic Filter
 Based on DDCCs" (section 5), reports HSPICE figures of the same trend on its
 own 0.18 um conveyors.
@@ -235,21 +235,21 @@ own 0.18 um conveyors.
      - 4
      - 6
      - 10
-   * - Q, ideal (R4/R1, R4 = 11.3 kOhm)
-     - 5.65
-     - 2.83
-     - 1.88
-     - 1.13
-   * - Q, model
-     - 3.02
-     - 1.98
-     - 1.48
-     - 0.996
-   * - Q, transistors (drawn core)
-     - 3.01
+   * - Q, ideal (R4'/R1, R4' = 11.75 kOhm at tt)
+     - 5.84
+     - 2.92
      - 1.95
-     - 1.46
-     - 0.975
+     - 1.17
+   * - Q, model
+     - 2.90
+     - 1.95
+     - 1.48
+     - 1.009
+   * - Q, transistors (drawn core)
+     - 2.86
+     - 1.91
+     - 1.44
+     - 0.980
    * - Q, cited paper (HSPICE, R4 = 10 kOhm)
      - 3.157
      - 1.988
@@ -269,12 +269,13 @@ Noise
 
 ngspice gives noise only by .noise, so every noise figure here is a .noise
 estimate. The .noise of the whole macro (bench noise, VIN1 to BP) gives
-243 uVrms from 10 kHz to 10 MHz at tt. The model's estimate, which
+254 uVrms from 10 kHz to 10 MHz at tt. The model's estimate, which
 propagates one conveyor's .noise densities and the resistors' thermal noise
-through the node equations, gives 227, 187 and 258 uVrms at tt, ss_cold
+through the node equations, gives 237, 194 and 267 uVrms at tt, ss_cold
 and ff_hot. It misses the stretch limit of 150 uVrms at every corner. At tt
-the model puts 209 uVrms in the conveyors' own x noise (43 nV per root Hz referred to y at 1 MHz), 81 uVrms in the z stages' own
-current noise (3.9 pA per root Hz) and 36 uVrms in the four resistors.
+the model puts 223 uVrms in the conveyors' own x noise (45 nV per root Hz
+referred to y at 1 MHz), 70 uVrms in the z stages' own current noise
+(3.6 pA per root Hz) and 36 uVrms in the four resistors.
 The input stage and the x loop, not the z stage, set the noise, so a lower
 figure needs more input-pair gm or a lower pair and mirror noise.
 
@@ -297,9 +298,11 @@ reports that it runs, so it never rises on a half-charged line. BP then
 settles as a Q = 1 biquad from rest, which takes about ln(50) 2Q/w0, 0.8 to
 1.0 us over the corners.
 
-In the same run READY rises 1.03, 1.46 and 0.75 us after release at tt, ss_cold and ff_hot, BP is settled within 2% after 1.22, 1.46
-and 1.17 us, and READY follows the bias current's settling by 0.42 us or
-more. wake_ctrl, run as RTL inside the macro (bench wake_cosim), sees ready
+In the same run READY rises 1.03, 1.46 and 0.75 us after release at tt,
+ss_cold and ff_hot, BP is settled within 2% after 1.22, 1.76 and 1.17 us,
+and READY follows the bias current's settling by 0.42 us or more. At
+ss_cold the hold clamps z until PDB rises at 0.57 us, and BP then needs
+about 1.2 us from rest at its 1.24 MHz. wake_ctrl, run as RTL inside the macro (bench wake_cosim), sees ready
 27 to 49 clock cycles after wake.
 
 Power-down
@@ -307,7 +310,7 @@ Power-down
 
 With PD high every conveyor header, the reference core and the bias lines
 are off and clamped to a rail, the x outputs sit at VCM through R2 to R4,
-and A and LP are held at VCM. The supply current is 6.8 nA at ff_hot. A PD
+and A and LP are held at VCM. The supply current is 6.7 nA at ff_hot. A PD
 pulse must last at least 50 ns: a shorter one does not fully reset the
 fast-charge and hold delays, so the next wake-up is less quiet. READY is low
 at every release (project row ready_every_wake), and a power-down raised
@@ -329,9 +332,9 @@ Notes on use
   switched resistor bank for programmable fo is their fix and is not built.
 
 Every row of the specification is met at the three corners in that
-run. The stretch row bp_noise is missed (258 uVrms at worst against
-150 uVrms, a .noise estimate by the model), and the stretch wake-up of
-1.5 us is met with 1.46 us at ss_cold. The crossings of the corners, run
+run. Two stretch rows are missed: bp_noise (267 uVrms at worst against
+150 uVrms, a .noise estimate by the model) and the stretch wake-up of
+1.5 us (1.76 us at ss_cold, where the z hold now clamps, see Wake-up). The crossings of the corners, run
 outside CI with `make crossings`, are recorded in the Crossings record in
 doc/, and their misses stand in signoff/pending.
 

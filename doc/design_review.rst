@@ -78,12 +78,13 @@ built yet, the row says which part will carry it.
      - Risks model_fo
      - The model carries each conveyor's complex transfers and Cx at the same
        corner and tests the full denominator.
-     - model_fo at every corner (bench model, 1.06, 0.98 and 1.16% at tt,
-       ss_cold and ff_hot in the signoff run at c08540b). The planted
+     - model_fo at every corner (bench model, 0.95, 0.90 and 1.05% at tt,
+       ss_cold and ff_hot in the signoff run at 4d539df). The planted
        fault tests/faults/ddcc_comp_cap.patch (compensation capacitor drawn
-       15 um square) moves the model's Cx of DDCC1 from 1.90 to 1.30 pF and
-       its fo from 1.933 to 1.941 MHz at ff_hot (bench model on a patched
-       copy), and fails hp_peak in CI (10.5 dB at ff_hot).
+       15 um square in place of 24 um) moves the model's Cx of DDCC1 from
+       2.27 to 1.29 pF and its fo from 1.936 to 1.955 MHz at ff_hot (bench
+       model on a patched copy), and fails hp_peak in CI (11.5 dB at
+       ff_hot, faults check of the same run).
        The Routh-Hurwitz bound is exercised by tests/test_model.py with
        lagging conveyors, where it is finite; on the drawn conveyors it is
        not reached below 10^6 times the node D capacitance.
@@ -93,8 +94,9 @@ built yet, the row says which part will carry it.
      - Risks bp_noise (stretch)
      - Noise is budgeted as z-output current noise, and the output devices
        have long L.
-     - bp_noise from the model bench (stretch, 227, 187 and 258 uVrms at tt,
-       ss_cold and ff_hot, of which 81 uVrms at tt from the z stages), beside the
+     - bp_noise from the model bench (stretch, 237, 194 and 267 uVrms at tt,
+       ss_cold and ff_hot, of which 70 uVrms at tt from the z stages, signoff
+       run at 4d539df), beside the
        project row bp_noise_macro from the noise bench.
    * - R8
      - A one-period averaging window lags the bias current by 0.3 us, while
@@ -284,8 +286,9 @@ built yet, the row says which part will carry it.
        Vdsat is largest. The VBN unit is now at half density in every block,
        with the tails twice as wide, and Rq is 31.5 kOhm (DDCC headroom
        record, three attempts).
-     - ddcc_loop at every corner (ddcc_headroom, 23.2, 9.9 and 14.6 mV at
-       tt, ss_cold and ff_hot in the signoff run at c08540b), and thd.
+     - ddcc_loop at every corner (ddcc_headroom, 38.7, 5.1 and 8.2 mV at
+       tt, ss_cold and ff_hot in the signoff run at 4d539df, after the
+       changes of the DDCC headroom crossing record), and thd.
    * - V4
      - z copies the whole driver current, Miller current included, so each
        integrator carries a feedthrough of Cc/C (about 0.077) that a model
@@ -296,8 +299,8 @@ built yet, the row says which part will carry it.
        the block deck of the extracted conveyor, and is compared with the
        transistors at R1 of 2, 4, 6 and 10 kOhm.
      - model_fo at every corner and the Q figures of bench model at tt
-       (Q within 2.2% of the transistors at every R1, signoff run at
-       c08540b).
+       (Q within 2.9% of the transistors at every R1, signoff run at
+       4d539df).
    * - V5
      - Netlist comments gave 0.14 V for 3.75 kOhm at 40 uA, a gm R of 1.5
        with a 2.5 times cut, three driver gates on out, and 4 mV um for

@@ -25,5 +25,8 @@ misses this, the project row hp_peak now bounds the HP gain between 3 fo and
 ddcc_pm asks for, at every corner.
 
 On the drawn conveyor the track coupling between out, mir and X brought the
-peaking back, and the compensation is now 0.88 pF with 13 kOhm (see the note
+peaking back, and the compensation went to 0.88 pF with 13 kOhm (see the note
 on HP peaking on the drawn conveyor).
+
+It is now 1.15 pF with 10 kOhm, for the fast cold crossings (HP peaking
+crossing record in doc/attempts/).

@@ -24,8 +24,8 @@ tt, so the coupling is most of the effect and the node capacitance the rest.
 Fix
 ---
 
-The compensation was resized on the extracted netlist: the Miller MIM is
-21 x 21 um (0.88 pF) and Rc is 13 kOhm. The larger capacitor copies more
+The compensation was resized on the extracted netlist: the Miller MIM went
+to 21 x 21 um (0.88 pF) and Rc to 13 kOhm. The larger capacitor copies more
 x-node current into z, so R4 rose to 11.3 kOhm for Q and BP gain, and C1
 and C2 shrank to 68.2 um squares to bring fo back. The clean-clone run of
 .ci/run then gives HP at 10 fo of +0.25 dB at tt, hp_peak of 1.41, 2.13 and
@@ -38,3 +38,8 @@ tracks between out, mir, X and Z halved the couplings but left HP peaking
 at 3.41 dB, since the total wiring capacitance on those nets matters more
 than the coupling between them (see the HP peaking crossing record in
 doc/attempts/).
+
+The Miller MIM is now 24 x 24 um (1.15 pF) with Rc of 10 kOhm, R4 of
+11.7 kOhm and C1 and C2 of 67.9 um squares. The larger capacitor had raised
+the release kick at ss_cold over its 10 mV while the z hold did not clamp
+at 1.62 V, so it was built together with the clamping hold.

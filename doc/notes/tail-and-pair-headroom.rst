@@ -17,7 +17,7 @@ Vdsat and was thin at every corner.
 Fix
 ---
 
-The VBN unit is now W/L 8/1 at 10 uA, half the former density, in every
+The VBN unit became W/L 8/1 at 10 uA, half the former density, in every
 block that mirrors VBN (the tails, XMRN, and the VBN, VBP and VBPC feeds of
 bias_dist with their boost copies and the replica sink). Rq is 31.5 kOhm in
 place of 30 kOhm. Three attempts are recorded in the DDCC headroom record in
@@ -26,3 +26,13 @@ doc/attempts/.
 Wider pair cascodes (W/L 40/1) gave a few more millivolts on the schematic,
 but drawn they added about 10 fF to out and mir and peaked HP to 2.66 dB at
 ss_cold, over the 2.3 dB of hp_peak. They were left at 20/1.
+
+At 1.62 V with hot devices the pair was short again (-40.9 mV at ff, 85 C,
+1.62 V, low passives), because the supply takes Vds from the pair while its
+Vdsat stays. The cascode bias diode XMQ1 and XMQ2 is now a pair device
+(nfet_01v8_lvt 10/5), so the pair drains track the pair's own Vgs across
+supply and temperature, with the pair cascodes at L = 0.5 um, Rq at
+24.3 kOhm, and the replica sources and the VBP diode at L = 1.5 um. The last
+case, the second tail at ss devices with low resistors, took the VBN
+devices to L = 0.9 um. Both steps are in the DDCC headroom crossing record
+in doc/attempts/.

@@ -62,7 +62,7 @@ rtl/wake_ctrl.sv sequences PD and brings READY into the system clock domain.
 | ready | out | READY through a two-flop synchroniser, both flops held clear while pd is high |
 | fail | out | set 96 cycles (3 us) after pd falls without ready, held until pd falls at the next wake-up |
 
-Its self-checking Icarus testbench and reset test run through tb/run_logic.py, and flow/run_flow.py takes it through the stock OpenROAD flow on sky130hd at 32 MHz with slow and fast corners and a 5% derate (the flow's `make lvs` fails as installed and is skipped). A planted fault, a synchroniser flop left uncleared while pd is high (tests/faults/), must fail the testbench. From `signoff run signoff/wakebiquad.toml` at commit c08540b on 2026-12-25 (the same figures as the clean-clone CI run of that day):
+Its self-checking Icarus testbench and reset test run through tb/run_logic.py, and flow/run_flow.py takes it through the stock OpenROAD flow on sky130hd at 32 MHz with slow and fast corners and a 5% derate (the flow's `make lvs` fails as installed and is skipped). A planted fault, a synchroniser flop left uncleared while pd is high (tests/faults/), must fail the testbench. From `signoff run signoff/wakebiquad.toml` at commit 4d539df on 2026-12-25:
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -72,39 +72,41 @@ Its self-checking Icarus testbench and reset test run through tb/run_logic.py, a
 | Worst hold slack, slow and fast | at least 0 ns | 0.10 |
 | Routing, DRC and antenna violations | none | 0 |
 
-Inside the whole circuit, benches/wake_cosim.sp runs the RTL in ngspice through d_cosim with Icarus, clocked at 32 MHz with 0.1 ns edges, and drives PD through a bridge with the edges of a sky130hd buf_16. In the same run, ready follows wake by 36, 49 and 27 cycles at tt, ss_cold and ff_hot (at most 82, project row wake_ctrl_ready), and fail never rises (project row wake_ctrl_no_timeout).
+Inside the whole circuit, benches/wake_cosim.sp runs the RTL in ngspice through d_cosim with Icarus, clocked at 32 MHz with 0.1 ns edges, and drives PD through a bridge with the edges of a sky130hd buf_16. In the same run, ready follows wake by 35, 49 and 27 cycles at tt, ss_cold and ff_hot (at most 82, project row wake_ctrl_ready), and fail never rises (project row wake_ctrl_no_timeout).
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the characteristics with min, typical and max, the model's agreement, noise, the wake-up sequence and notes on use. The figures below are from `signoff run signoff/wakebiquad.toml` at commit c08540b on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+The datasheet (doc/datasheet.rst) gives the characteristics with min, typical and max, the model's agreement, noise, the wake-up sequence and notes on use. The figures below are from `signoff run signoff/wakebiquad.toml` at commit 4d539df on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| BP fo | 1.19 to 1.99 MHz | 1.535 | 1.243 | 1.956 |
-| BP Q | 0.85 to 1.2 | 0.975 | 0.964 | 0.981 |
-| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.43 | 0.53 | 0.68 |
-| BP peak gain | -1 to 1 dB | -0.64 | | |
-| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -32.7 | | |
-| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | +0.35, -53.1 | | |
-| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | 1.49 | 2.13 | 1.74 |
+| BP fo | 1.19 to 1.99 MHz | 1.533 | 1.240 | 1.957 |
+| BP Q | 0.85 to 1.2 | 0.981 | 0.966 | 0.991 |
+| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.44 | 0.63 | 0.68 |
+| BP peak gain | -1 to 1 dB | -0.63 | | |
+| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -32.0 | | |
+| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.73, -52.9 | | |
+| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | -0.71 | -0.55 | -0.20 |
 | PD release to READY | at most 2.5 us | 1.03 | 1.46 | 0.75 |
-| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.22 | 1.46 | 1.17 |
+| PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.22 | 1.76 | 1.17 |
 | READY after the bias is within 5% | at least 0 us | 0.42 | 0.60 | 0.48 |
 | READY faults over four releases (project row) | none | 0 | 0 | 0 |
-| Later of the two (stretch) | at most 1.5 us | 1.22 | 1.46 | 1.17 |
-| A and LP from VCM after the hold ends (project row) | at most 10 mV | 3.5 | 8.0 | 5.2 |
-| IRPL settled after the last bias line (project row) | at least 0 ns | 814 | 1078 | 602 |
+| Later of the two (stretch) | at most 1.5 us | 1.22 | 1.76 * | 1.17 |
+| A and LP from VCM after the hold ends (project row) | at most 10 mV | 1.7 | 2.2 | 4.8 |
+| IRPL settled after the last bias line (project row) | at least 0 ns | 811 | 1074 | 601 |
 | Active supply current | at most 1.6 mA | 0.69 | | |
-| Power-down supply current | at most 100 nA | | | 6.8 |
-| LP offset, worst of 30 mismatch samples | at most 20 mV | 15.3 | | |
-| DDCC follower phase margin | at least 45 deg | 80.3 | 81.1 | 77.1 |
-| Least Vds - Vdsat in one conveyor (project row) | at least 0 mV | 23.2 | 9.9 | 14.6 |
+| Power-down supply current | at most 100 nA | | | 6.7 |
+| LP offset, worst of 30 mismatch samples | at most 20 mV | 10.5 | | |
+| DDCC follower phase margin | at least 45 deg | 82.1 | 83.6 | 79.4 |
+| Least Vds - Vdsat in one conveyor (project row) | at least 0 mV | 38.7 | 5.1 | 8.2 |
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
-| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 243 | | |
-| Model fo against the transistors (model) | at most 3% | 1.06 | 0.98 | 1.16 |
-| BP noise, 10 kHz to 10 MHz, model's .noise estimate (stretch) | at most 150 uV | 227 | 187 | 258 |
+| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 254 | | |
+| Model fo against the transistors (model) | at most 3% | 0.95 | 0.90 | 1.05 |
+| BP noise, 10 kHz to 10 MHz, model's .noise estimate (stretch) | at most 150 uV | 237 * | 194 * | 267 * |
 
-The LP offset's signed sigma is 5.6 mV over the 30 samples at tt, with a mean of -2.9 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings with 1.62 V it is met since the cascode bias diode became a pair device (the DDCC headroom crossing record in doc/attempts/). The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.2% and Q within 3% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
+A figure marked * misses a stretch row, which is printed and gates nothing.
+
+The LP offset's signed sigma is 5.0 mV over the 30 samples at tt, with a mean of -1.9 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings it is met since the cascode bias diode became a pair device and the VBN devices went to L = 0.9 um (the DDCC headroom crossing record in doc/attempts/). The z hold's PMOS half is a low-threshold device, so the hold clamps z at 1.62 V as well (the release kick crossing record), and the Miller capacitor is 1.15 pF with 10 kOhm, which keeps HP peaking under its row at the fast cold crossings (the HP peaking crossing record). The clamp costs wake time at ss_cold, where BP now settles at 1.76 us, over the stretch wake figure. The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.1% and Q within 3.7% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
 
 ## Sign-off
 
