@@ -7,9 +7,10 @@ supply (ss_cold), and fast ones with low passives, hot and high supply
 specification's ranges allow. `make crossings` runs the shortest benches
 (ac, ddcc_loop, startup, release and wake, whose last run is the tone-off
 READY run) once at each, outside CI, with the configuration
-signoff/crossings/wakebiquad.toml. The figures are from that run on
-2026-12-25, on the schematic, after the start-up pull-up of bias_ref was
-changed (see the note on RUN held half-way). The ac figures of the first
+signoff/crossings/wakebiquad.toml. The sections below give the newest run
+first. The last, Schematic, before drawing, is the first run, made on
+2026-12-25 on the schematic after the start-up pull-up of bias_ref was
+changed (see the note on RUN held half-way). The ac figures of its first
 case, including hp_peak, are from a second ac run at the same settings, made
 after the hp_peak figure was added.
 
@@ -40,6 +41,158 @@ after the hp_peak figure was added.
    * - ff_high_rc
      - ff, 27 C, 1.8 V, high
      - `... --corner ff_high_rc`
+
+Results after the clamping hold, compensation and headroom changes
+------------------------------------------------------------------
+
+Three changes were made for the misses below, each in its record in
+doc/attempts/: the z hold's PMOS half became a pfet_01v8_lvt so that the
+hold clamps at 1.62 V (release kick crossing record), the Miller capacitor
+went to 1.15 pF with 10 kOhm, with R4, C1 and C2 trimmed (HP peaking
+crossing record), and the cascode bias diode became a pair device, with the
+VBN devices at L = 0.9 um (DDCC headroom crossing record). The figures are
+from `make crossings` at commit 4d539df on 2026-12-25 (54 minutes, partly
+beside the signoff run of the same commit), on the drawn ddcc and
+bias_dist. Figures that miss a row are marked with an asterisk, and the rows
+judged at typical only are recorded without a mark.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_m40c_1v98
+     - ff_85c_1v62
+     - ff_m40c_1v62
+     - ff_m40c_1v98
+     - ss_85c_1v62
+     - ss_low_rc
+     - ff_high_rc
+   * - fo, MHz (fo, 1.19 to 1.99)
+     - 1.232
+     - 1.982
+     - 2.050 *
+     - 2.035 *
+     - 1.194
+     - 2.029 *
+     - 1.202
+   * - Q (q, 0.85 to 1.2)
+     - 0.961
+     - 0.987
+     - 0.960
+     - 0.957
+     - 0.992
+     - 0.968
+     - 0.990
+   * - HP at 10 fo, dB (hp_pass, -1 to 1, judged at tt)
+     - -1.50
+     - -1.19
+     - +1.37
+     - +1.08
+     - -1.86
+     - +0.53
+     - -1.59
+   * - LP at 10 fo, dB (lp_stop, at most -30, judged at tt)
+     - -31.4
+     - -31.7
+     - -28.0
+     - -28.4
+     - -34.0
+     - -29.8
+     - -33.3
+   * - HP peak above 3 fo, dB (hp_peak, at most 2.3)
+     - -0.41
+     - -0.10
+     - +1.38
+     - +1.37
+     - -1.06
+     - +0.54
+     - -1.16
+   * - Follower phase margin, deg (ddcc_pm, at least 45)
+     - 85.8
+     - 77.9
+     - 76.6
+     - 78.0
+     - 84.4
+     - 78.7
+     - 84.8
+   * - Least Vds - Vdsat, mV (ddcc_headroom, at least 0)
+     - 46.9
+     - 5.7
+     - 15.8
+     - 53.4
+     - 6.9
+     - 4.2
+     - 16.1
+   * - IREF, uA (ref_op and ref_ramp, at least 3)
+     - 8.12
+     - 12.55
+     - 9.29
+     - 10.25
+     - 9.60
+     - 13.94
+     - 7.61
+   * - A and LP kick, mV (release_kick, at most 10)
+     - 2.5
+     - 2.2
+     - 1.9
+     - 3.1
+     - 1.9
+     - 1.6
+     - 3.5
+   * - READY, us (wake_ready, at most 2.5)
+     - 1.25
+     - 0.83
+     - 0.92
+     - 0.80
+     - 1.30
+     - 0.82
+     - 1.26
+   * - READY after bias settled, us (ready_after_bias, at least 0)
+     - 0.46
+     - 0.56
+     - 0.36
+     - 0.29
+     - 0.61
+     - 0.34
+     - 0.52
+   * - READY faults (ready_every_wake, none)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - BP settled, us (wake_bp, at most 2.5)
+     - 1.60
+     - 1.17
+     - 1.16
+     - 1.01
+     - 1.78
+     - 1.01
+     - 1.77
+   * - Later of the two, us (wake_fast, stretch, at most 1.5)
+     - 1.60 *
+     - 1.17
+     - 1.16
+     - 1.01
+     - 1.78 *
+     - 1.01
+     - 1.77 *
+
+PDB rose 0.36, 0.52, 0.36, 0.30, 0.57, 0.33 and 0.47 us after release, in
+the order of the columns (release bench).
+
+HP peaking, the conveyor's headroom and the release kick are now met at
+every crossing, the last two with their least margins at ss_low_rc (4.2 mV)
+and ff_high_rc (3.5 mV). fo still misses at the fast cold crossings and at
+ss_low_rc, which the fo crossing record shows out of reach with fixed
+passives. The stretch wake time got later wherever the hold now clamps
+firmly: at 1.62 V, and at ff_high_rc, where the former switch let A move by
+up to 48 mV during the hold. The filter there starts from rest at PDB, so
+BP settles about 1.2 us after it (1.77 and 1.78 us with high passives). The
+wake fast crossing record gives the analysis. Each miss stands in
+signoff/pending with its figure.
 
 Results after the headroom change
 ---------------------------------

@@ -469,3 +469,21 @@ A z switch that clamps at 1.62 V changes the cases at low supply. ss_cold
 (1.243 MHz) then also starts from rest at PDB, and its figure falls on the
 same quarter-period steps, from 1.08 to 1.75 us for a release of z between
 0.40 and 0.55 us by the ideal figures above.
+
+After the clamping hold
+-----------------------
+
+The z switch's PMOS half was then made a pfet_01v8_lvt for the release
+kick at ff, -40 C, 1.62 V (attempt 3 of the release kick crossing record).
+The hold now clamps at every case, so the filter starts from rest at PDB.
+`make crossings` at commit 4d539df gives wake_fast of 1.77 us at
+ff_high_rc, 1.60 us at ss, -40 C, 1.98 V and 1.78 us at ss, 85 C, 1.62 V,
+with PDB at 0.47, 0.36 and 0.57 us. These are the figures that the ideal
+filter gives for those releases, and the signoff run of the same commit
+gives 1.76 us at ss_cold. With the clamp, hand runs with XRH at 500 um
+held every release kick under 10 mV (6.5 mV at ff, -40 C, 1.62 V) and gave
+1.60 us at ss_cold, and XRH at 400 um missed the kick at every case that
+was run (release kick crossing record). The bound set by the kick is
+therefore unchanged, and the row stays out of reach by hold or window
+changes.
+
