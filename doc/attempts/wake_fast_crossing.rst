@@ -478,9 +478,9 @@ kick at ff, -40 C, 1.62 V (attempt 3 of the release kick crossing record).
 The hold now clamps at every case, so the filter starts from rest at PDB.
 `make crossings` at commit 4d539df gives wake_fast of 1.77 us at
 ff_high_rc, 1.60 us at ss, -40 C, 1.98 V and 1.78 us at ss, 85 C, 1.62 V,
-with PDB at 0.47, 0.36 and 0.57 us. These are the figures that the ideal
-filter gives for those releases, and the signoff run of the same commit
-gives 1.76 us at ss_cold. With the clamp, hand runs with XRH at 500 um
+with PDB at 0.47, 0.36 and 0.57 us. Each is within 0.06 us of PDB plus
+the 1.21 to 1.25 us that the ideal filter needs, and the signoff run of the
+same commit gives 1.76 us at ss_cold. With the clamp, hand runs with XRH at 500 um
 held every release kick under 10 mV (6.5 mV at ff, -40 C, 1.62 V) and gave
 1.60 us at ss_cold, and XRH at 400 um missed the kick at every case that
 was run (release kick crossing record). The bound set by the kick is
