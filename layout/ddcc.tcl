@@ -154,7 +154,7 @@ proc fingers {name model x w l cells} {
 # length, so every l below is chosen for Magic to extract the schematic's L.
 proc res {name size x l nx a b {side 1}} {
     global gap
-    set w [dict get {0p35 0.35 1p41 1.41 2p85 2.85 5p73 5.73} $size]
+    set w [string map {p .} $size]
     set params [sky130::sky130_fd_pr__res_high_po_${size}_defaults]
     dict set params l $l
     dict set params nx $nx

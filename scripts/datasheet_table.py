@@ -59,9 +59,9 @@ def read(path):
 def limits(config):
     """Each row's limit, from the configuration and the files it includes."""
     found = {}
-    text = tomllib.loads(Path(config).read_text())
-    included = text.get("include", [])
-    tables = [text] + [tomllib.loads(Path(path).read_text())
+    top = tomllib.loads(Path(config).read_text())
+    included = top.get("include", [])
+    tables = [top] + [tomllib.loads(Path(path).read_text())
                        for path in ([included] if isinstance(included, str) else included)]
     for table in tables:
         for spec in table.get("spec", []):
