@@ -290,7 +290,7 @@ Wake-up
 At PD release the conveyor headers and the reference start within about
 150 ns. The bias lines are charged hard through boost copies for about
 200 ns, and the integrating capacitors stay held at VCM until PDB rises
-0.34 to 0.57 us after release (release bench, drawn core), so the
+0.34 to 0.57 us after release (release bench of the same run), so the
 conveyors cannot kick them while their bias comes up. READY follows a replica current (IRPL) that settles after every
 bias line and is compared with 0.97 of a reference copy (ICHK). It is
 blanked for about 0.5 us by a poly and MIM delay after the reference core

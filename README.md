@@ -2,7 +2,7 @@
 
 wakebiquad is a duty-cycled channel-filter hard macro for the low-IF receive chain of a low-power radio on SKY130. It is a voltage-mode universal biquad of three DDCCs, four res_high_po resistors and two grounded cap_mim_m3_1 capacitors, set to fo = 1.59 MHz and Q = 1 with R = 10 kOhm and C = 10 pF. It runs from one 1.62 to 1.98 V supply over -40 to 85 C, sleeps with its bias off, and gives a settled bandpass output within 2.5 us of leaving power-down.
 
-Around the filter sit a beta-multiplier reference with a start-up branch, a cascode bias distribution with power-down clamps and a fast-charge window, and a current-comparator detector that raises READY once the bias has settled. While asleep the integrating capacitors are held at VCM, so the filter starts from rest. At release the bias lines are charged hard for about 200 ns, and the capacitors stay held until a second line, PDB, rises about 0.42 us after release at tt (0.34 to 0.57 us over the corners, on the drawn core), so the conveyors cannot kick them while their bias comes up. READY follows a slow replica of the bias lines that is blanked until the reference core reports that it runs.
+Around the filter sit a beta-multiplier reference with a start-up branch, a cascode bias distribution with power-down clamps and a fast-charge window, and a current-comparator detector that raises READY once the bias has settled. While asleep the integrating capacitors are held at VCM, so the filter starts from rest. At release the bias lines are charged hard for about 200 ns, and the capacitors stay held until a second line, PDB, rises about 0.42 us after release at tt (0.34 to 0.57 us over the corners, on the drawn core, in the signoff run at 4d539df), so the conveyors cannot kick them while their bias comes up. READY follows a slow replica of the bias lines that is blanked until the reference core reports that it runs.
 
 ```
    PD --+----------------+------------------------------------------+
