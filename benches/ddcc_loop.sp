@@ -56,10 +56,10 @@ eq1g q1g 0 xd1.pc1 0 1
 eq2g q2g 0 xd1.pc2 0 1
 eqo qo 0 xd1.out 0 1
 eqm qm 0 xd1.mir 0 1
-XCR1 qo q1g r1d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
-XCR2 qm q1g r2d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
-XCR3 qo q2g r3d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
-XCR4 qm q2g r4d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
+XCR1 qo q1g r1d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4
+XCR2 qm q1g r2d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4
+XCR3 qo q2g r3d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4
+XCR4 qm q2g r4d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4
 ep1s p1s 0 xd1.sm1 0 1
 ep2s p2s 0 xd1.sm2 0 1
 ep1d p1d 0 xd1.m1 0 1
@@ -92,8 +92,8 @@ op
 let common = v(vcm)
 let high = common + 0.075
 let low = common - 0.075
-let up = common + 0.1
-let down = common - 0.1
+let up = common + 0.175
+let down = common - 0.175
 set centre = "$&common"
 set high = "$&high"
 set low = "$&low"
@@ -162,8 +162,9 @@ alter vy31 dc = $centre
 alter vy31 acmag = 0
 
 * headroom of tails, pairs, cascodes and mirror
-* y3 at VCM plus 0.1 V, then minus 0.1 V, then y1 at VCM plus 0.1 V. x
-* follows each step and sources or sinks 10 uA into its resistor.
+* y3 at VCM plus 0.175 V, then minus 0.175 V, then y1 at VCM plus 0.175 V,
+* the swing of a 300 mVpp tone. x follows each step and sources or sinks
+* 17.5 uA into its resistor.
 * Each margin is a Vds from node voltages less the Vdsat of its replica.
 set worst = 10
 foreach case 1 2 3

@@ -31,11 +31,14 @@ noise v(x) vy1 dec 20 10k 10meg 1
 setplot noise1
 let en_x = onoise_spectrum
 wrdata noise_x.dat en_x
+set filetype=ascii
+write noise_x_parts.raw
 setplot previous
 noise v(zn) vy1 dec 20 10k 10meg 1
 setplot noise3
 let in_z = onoise_spectrum
 wrdata noise_z.dat in_z
+write noise_z_parts.raw
 echo "noise done"
 .endc
 .end

@@ -1,4 +1,4 @@
-* wakebiquad BP distortion, 200 mVpp at 1.59 MHz
+* wakebiquad BP distortion, 200 and 300 mVpp at 1.59 MHz
 .include $ROOT/spice/wakebiquad.spice
 .include $ROOT/benches/fixture.spice
 
@@ -7,7 +7,8 @@ vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 vref cm 0 {vcm}
 rcm cm vcm 50
-vsig sig 0 sin({vcm} 0.1 1.59meg)
+vsig sig 0 sin({vcm} {amplitude} 1.59meg)
+.param amplitude=0.1
 rin1 sig vin1 50
 rin2 cm vin2 50
 rin3 cm vin3 50
@@ -24,5 +25,9 @@ set wr_vecnames
 save v(bp)
 tran 2n 7.5u 0 2n
 wrdata thd.dat v(bp)
+alterparam amplitude=0.15
+reset
+tran 2n 7.5u 0 2n
+wrdata thd300.dat v(bp)
 .endc
 .end

@@ -40,6 +40,52 @@ def read_table(path, names=None):
     return table
 
 
+
+def read_raw(path):
+    """Read a real ASCII rawfile of ngspice (write with filetype=ascii).
+
+    Returns a dict of vector name to array. The header must give the
+    variable and point counts, and every point must hold one finite number a
+    variable.
+    """
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count in the header") from None
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path}: complex data, a real rawfile expected")
+    names = [line.split()[1] for line in lines[index + 1:index + 1 + count] if len(line.split()) >= 2]
+    index += 1 + count
+    if len(names) != count or index >= len(lines) or lines[index].strip() != "Values:":
+        raise MeasureError(f"{path}: the variable list is not {count} lines long")
+    values = []
+    for line in lines[index + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) not in (1, 2):
+            raise MeasureError(f"{path}: can't read the value line {line.strip()!r}")
+        try:
+            values.append(float(fields[-1]))
+        except ValueError:
+            raise MeasureError(f"{path}: not a number in {line.strip()!r}") from None
+    if len(values) != count * points:
+        raise MeasureError(f"{path}: {len(values)} values, {count * points} expected")
+    data = np.array(values).reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
 # AC RESPONSE
 
 def _interp_log(freq, value, at):

@@ -515,12 +515,137 @@ def noise_spectra(folder, figures):
     z_table = measure.read_table(folder / "noise_z.dat", ["frequency", "in_z"])
     if not np.allclose(x_table["frequency"], z_table["frequency"]):
         raise ModelError("the two noise runs differ in frequency")
-    second = figures["conveyors"][1]
-    w = 2 * math.pi * x_table["frequency"]
-    copy = second["beta"] * np.abs(1 / figures["r3"] + 1j * w * second["cx"])
+    copy = z_copy(figures, x_table["frequency"])
     own = np.sqrt(np.maximum(z_table["in_z"] ** 2 - (copy * x_table["en_x"]) ** 2, 0.0))
     return {"f_hz": x_table["frequency"], "en_x": x_table["en_x"], "in_z": z_table["in_z"],
             "in_own": own}
+
+
+def z_copy(figures, frequency):
+    """Current that z copies from a unit voltage at x through its load."""
+    second = figures["conveyors"][1]
+    w = 2 * math.pi * frequency
+    return second["beta"] * np.abs(1 / figures["r3"] + 1j * w * second["cx"])
+
+
+# NOISE BY DEVICE CLASS
+# The conveyor's devices are classed by the nets they join, which the
+# extracted netlist keeps while it renumbers the devices. The bias blocks and
+# the bench's own loads are classed whole.
+
+NET_CLASSES = (
+    ("pairs", {"Y1", "Y2", "Y3", "X"}, None),
+    ("mirror", {"mir"}, None),
+    ("mirror_cascodes", {"VBPC"}, None),
+    ("drivers", {"out"}, None),
+    ("driver_cascodes", {"VBNC"}, None),
+    ("cascode_bias", {"VBP"}, None),
+)
+RESISTOR_CLASSES = (
+    ("mirror_resistors", {"sm1", "sm2"}),
+    ("cascode_bias", {"rq1", "rq2"}),
+    ("standing_diode", {"srp"}),
+    ("source_filter", {"preff"}),
+    ("sources", {"ssx", "ssz"}),
+    ("drivers", {"sdx", "sdz"}),
+    ("compensation", {"cc"}),
+)
+BLOCK_CLASSES = {"xref": "bias_ref", "xdist": "bias_dist"}
+
+
+def subckt_devices(path, name):
+    """Each device of subcircuit name in a netlist: instance to (nets, model)."""
+    devices = {}
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "Xx":
+            nets = [word for word in words[1:] if "=" not in word]
+            devices[words[0].lower()] = (nets[:-1], nets[-1].lower())
+    if not devices:
+        raise ModelError(f"{path}: no devices in subcircuit {name}")
+    return devices
+
+
+def device_class(nets, model):
+    """The class of one conveyor device, from its nets and model."""
+    if "res_high_po" in model:
+        for label, group in RESISTOR_CLASSES:
+            if group & set(nets):
+                return label
+        return "other"
+    if "fet" not in model or len(nets) != 4:
+        return "other"
+    drain, gate, source = nets[:3]
+    ends = {drain, source}
+    if gate in {"pc1", "pc2"}:
+        return "cascode_bias" if gate in ends else "pair_cascodes"
+    if gate == "VBN":
+        return "tails" if ends & {"tail1", "tail2"} else "standing_diode"
+    if gate in {"pref", "preff"}:
+        return "standing_diode" if "pref" in ends else "sources"
+    if ends == {"VSS"} or ends == {"VDD"}:
+        return "other"
+    for label, group, _ in NET_CLASSES:
+        if gate in group:
+            return label
+    return "other"
+
+
+def device_noise(raw):
+    """Each device's total noise density in a rawfile of the noise1 plot.
+
+    Keys are (block, instance), with block None for the bench's own devices.
+    """
+    parts = {}
+    for name, value in raw.items():
+        match = re.fullmatch(r"onoise[._]([mr])\.(?:(\w+)\.)?(\w+)\.(\S+)", name)
+        if not match:
+            continue
+        kind, block, instance, rest = match.groups()
+        total = "." not in rest if kind == "m" else re.fullmatch(r"(?:x0\.)?r(?:body|head)", rest)
+        if not total:
+            continue
+        key = (block, instance)
+        parts[key] = parts.get(key, 0.0) + value ** 2
+    if not parts:
+        raise ModelError("the noise rawfile holds no device's noise")
+    return parts
+
+
+def class_spectra(folder, figures, netlist_path):
+    """en at x and the z stage's own current noise of each device class."""
+    x_raw = measure.read_raw(folder / "noise_x_parts.raw")
+    z_raw = measure.read_raw(folder / "noise_z_parts.raw")
+    if not np.allclose(x_raw["frequency"], z_raw["frequency"]):
+        raise ModelError("the two noise rawfiles differ in frequency")
+    devices = subckt_devices(netlist_path, "ddcc")
+    copy = z_copy(figures, x_raw["frequency"])
+    power = {}
+    for plot, run in ((x_raw, "x"), (z_raw, "z")):
+        for (block, instance), value in device_noise(plot).items():
+            if block == "xd":
+                if instance not in devices:
+                    raise ModelError(f"no conveyor device {instance} in the netlist")
+                label = device_class(*devices[instance])
+            else:
+                label = BLOCK_CLASSES.get(block, "bench")
+            entry = power.setdefault(label, {"x": 0.0, "z": 0.0})
+            entry[run] = entry[run] + value
+    spectra = {}
+    for label, entry in power.items():
+        en = np.sqrt(entry["x"])
+        own = np.sqrt(np.maximum(entry["z"] - (copy * en) ** 2, 0.0))
+        spectra[label] = {"f_hz": x_raw["frequency"], "en_x": en, "in_own": own}
+    return spectra
 
 
 # BENCH
@@ -572,6 +697,7 @@ def main():
         run_deck("noise", compose("conveyor noise", expand(ROOT / "benches" / "model_noise.sp"),
                                   noise_params), folder, "noise done")
         noise = noise_spectra(folder, figures)
+        classes = class_spectra(folder, figures, os.environ["SIGNOFF_NETLIST"])
 
         run_deck("filter", compose("filter ac", filter_deck(r1_values)), folder, "filter done")
         fo_filter, q_filter = filter_fo_q(folder, 10e3)
@@ -638,6 +764,21 @@ def main():
     say("bp_noise_uvrms", 1e6 * total)
     for key, value in shares.items():
         say(f"bp_noise_{key}_uvrms", 1e6 * value)
+
+    # NOISE BY DEVICE CLASS
+    # Each class's x and own z noise through the same node equations; the
+    # filter resistors are the resistor share above.
+    sum_power = shares["resistors"] ** 2
+    for label in sorted(classes):
+        spectra = classes[label]
+        _, class_shares = bp_noise(figures, spectra, temp_c)
+        class_power = class_shares["x"] ** 2 + class_shares["z"] ** 2
+        sum_power += class_power
+        say(f"class_{label}_uvrms", 1e6 * math.sqrt(class_power))
+        say(f"class_{label}_en_y_nv", 1e9 * spectra["en_x"][at] / abs(second["alpha"][0]))
+        say(f"class_{label}_in_own_pa", 1e12 * spectra["in_own"][at])
+    say("class_filter_resistors_uvrms", 1e6 * shares["resistors"])
+    say("class_sum_uvrms", 1e6 * math.sqrt(sum_power))
 
     # Q AGAINST R1
     if corner == "tt":

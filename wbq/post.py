@@ -34,8 +34,9 @@ def ac(folder):
 
 
 def thd(folder):
-    table = measure.read_table(os.path.join(folder, "thd.dat"), ["time", "v(bp)"])
-    say("bp_thd_pct", measure.thd_percent(table["time"], table["v(bp)"], TONE_HZ, periods=8))
+    for name, figure in (("thd", "bp_thd_pct"), ("thd300", "bp_thd300_pct")):
+        table = measure.read_table(os.path.join(folder, f"{name}.dat"), ["time", "v(bp)"])
+        say(figure, measure.thd_percent(table["time"], table["v(bp)"], TONE_HZ, periods=8))
 
 
 def wake(folder, vdd):
