@@ -3,7 +3,7 @@ CONFIG := signoff/wakebiquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: deps sim test pytest signoff layout layout-png datasheet-plots bench crossings offset-long clean
+.PHONY: deps sim test pytest signoff layout layout-png datasheet-plots bench crossings offset-long dynamic-range clean
 
 # Python packages of the measurements, installed only when missing
 deps:
@@ -11,7 +11,7 @@ deps:
 		python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # Main job: wake-up and response of the whole circuit at one corner
-sim: deps
+sim: deps layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER)
 
@@ -64,7 +64,7 @@ CROSSING_CASES := \
 	ss_low_rc:ss_low_rc: \
 	ff_high_rc:ff_high_rc:
 
-crossings: deps
+crossings: deps layout
 	@mkdir -p build/crossings
 	@for case in $(CROSSING_CASES); do \
 		name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr , ' '); \
@@ -75,11 +75,19 @@ crossings: deps
 	done
 
 # LP offset over 300 mismatch samples at typical, recorded in the LP offset record
-offset-long: deps
+offset-long: deps layout
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --out build/offset-long
 
+# THD against tone amplitude and the model's noise at the three corners, outside CI,
+# written to the datasheet's dynamic range table
+SWEEPS := signoff/sweeps/wakebiquad.toml
+
+dynamic-range: deps layout
+	$(SIGNOFF) sim $(SWEEPS) thd_sweep model --corner tt,ss_cold,ff_hot --out build/dynamic-range
+	python3 scripts/dynamic_range.py "$(RUN)" build/dynamic-range doc/datasheet_dynamic_range.rst
+
 # One bench at one corner: make bench BENCH=thd CORNER=ss_cold
-bench: deps
+bench: deps layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

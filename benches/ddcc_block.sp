@@ -1,4 +1,5 @@
 * ddcc follower loop alone, biased from bench replicas of the bias lines
+.include $ROOT/spice/biquad.spice
 
 * SUPPLY, VCM AND BIAS
 vsup vdd 0 {vdd}
@@ -28,12 +29,12 @@ vy1 y1 0 {vcm}
 vy2 y2 0 {vcm}
 vy3 y3 0 dc {vcm} ac 1
 xdut vdd 0 pd pdb y1 y2 y3 x z vcm vbn vbnc vbp vbpc ddcc
-XR2 x vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
-XC1 z 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XR2 x vcm 0 sky130_fd_pr__res_high_po W=1.41 L={filter_r_length}
+XC1 z 0 sky130_fd_pr__cap_mim_m3_1 W={filter_c_side} L={filter_c_side}
 l1 z vcm 1
 xload vdd 0 pd pdb x vcm vcm xl zl vcm vbn vbnc vbp vbpc ddcc
-XRL xl vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
-XRZ zl vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
+XRL xl vcm 0 sky130_fd_pr__res_high_po W=1.41 L={filter_r_length}
+XRZ zl vcm 0 sky130_fd_pr__res_high_po W=1.41 L={filter_r_length}
 cw x 0 30f
 
 .control

@@ -1,5 +1,6 @@
 * ddcc follower loop and port figures
 .include $ROOT/benches/fixture.spice
+.include $ROOT/spice/biquad.spice
 
 * SUPPLY, VCM AND BIAS
 vsup vdd 0 {vdd}
@@ -20,20 +21,20 @@ vy11 y11 0 {vcm}
 vy21 y21 0 {vcm}
 vy31 y31 0 dc {vcm} ac 1
 xd1 vdd 0 pd pdb y11 y21 y31 x1 z1 vcm vbn vbnc vbp vbpc ddcc
-XR2 x1 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
-XC1 z1 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XR2 x1 vcm 0 sky130_fd_pr__res_high_po W=1.41 L={filter_r_length}
+XC1 z1 0 sky130_fd_pr__cap_mim_m3_1 W={filter_c_side} L={filter_c_side}
 l1 z1 vcm 1
 
 vy32 y32 0 dc {vcm} ac 0
 xd2 vdd 0 pd pdb vcm vcm y32 x2 z2 vcm vbn vbnc vbp vbpc ddcc
-XR3 x2 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
-XC2 z2 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XR3 x2 vcm 0 sky130_fd_pr__res_high_po W=1.41 L={filter_r_length}
+XC2 z2 0 sky130_fd_pr__cap_mim_m3_1 W={filter_c_side} L={filter_c_side}
 l2 z2 vcm 1
 
 vy33 y33 0 dc {vcm} ac 0
 xd3 vdd 0 pd pdb vcm vcm y33 x3 z3 vcm vbn vbnc vbp vbpc ddcc
-XR4 x3 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
-XR1 z3 vcm 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
+XR4 x3 vcm 0 sky130_fd_pr__res_high_po W=1.41 L={filter_r4_length}
+XR1 z3 vcm 0 sky130_fd_pr__res_high_po W=1.41 L={filter_r_length}
 
 xnext vddl 0 vcm x1 x2 x3 vcm next_stage
 
@@ -79,7 +80,7 @@ vddc vddc 0 {vdd}
 vcy1 cy1 0 dc {vcm} ac 0
 vcy3 cy3 0 dc {vcm} ac 0
 xc vddc 0 pd pdb cy1 vcm cy3 cx cz vcm vbn vbnc vbp vbpc ddcc
-XRL cx cxl 0 sky130_fd_pr__res_high_po W=1.41 L=42.2
+XRL cx cxl 0 sky130_fd_pr__res_high_po W=1.41 L={filter_r_length}
 vcx cxl vcm 0
 vcz cz czs 0
 vczs czs 0 dc {vcm} ac 0

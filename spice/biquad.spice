@@ -1,3 +1,10 @@
+* FILTER SIZES
+* Global, so that the benches which load a conveyor as the filter does take
+* the same passives.
+.param filter_r_length = {(10e3 - 278) / 230.3}  ; 10 kOhm at W = 1.41 um
+.param filter_r4_length = 49.5  ; 11.7 kOhm
+.param filter_c_side = 67.9  ; 9.2 pF
+
 .subckt biquad VDD VSS PD PDB VCM VIN1 VIN2 VIN3 HP BP BPN LP VBN VBNC VBP VBPC r1=10k r23=10k
 
 * CONVEYORS
@@ -13,11 +20,11 @@ xc3 VDD VSS PD PDB VIN2 A VCM BPN D VCM VBN VBNC VBP VBPC ddcc
 XR1 D VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r1-278)/230.3}
 XR2 HP VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r23-278)/230.3}
 XR3 BP VCM VSS sky130_fd_pr__res_high_po W=1.41 L={(r23-278)/230.3}
-XR4 BPN VCM VSS sky130_fd_pr__res_high_po W=1.41 L=49.5  ; 11.7 kOhm
+XR4 BPN VCM VSS sky130_fd_pr__res_high_po W=1.41 L={filter_r4_length}
 
 * INTEGRATING CAPACITORS
-XC1 A VSS sky130_fd_pr__cap_mim_m3_1 W=67.9 L=67.9  ; 9.2 pF
-XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 W=67.9 L=67.9  ; 9.2 pF
+XC1 A VSS sky130_fd_pr__cap_mim_m3_1 W={filter_c_side} L={filter_c_side}
+XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 W={filter_c_side} L={filter_c_side}
 
 * WIRE LOADS
 Cw_a A VSS 40f  ; z1 to C1 and two y inputs

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -268,3 +269,64 @@ def test_hold_kick_window_past_the_end_fails():
     time, pdb, a, lp, vcm = hold_run(0.005, 2.2e-6, pdb_at=2.1e-6)
     with pytest.raises(MeasureError):
         measure.hold_kick(time, pdb, [a, lp], vcm, 1.8, 0.6e-6)
+
+
+# RAWFILES
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_raw_gives_each_vector():
+    raw = measure.read_raw(CASES / "noise_parts.raw")
+    assert list(raw["frequency"]) == [1e4, 1e5, 1e6]
+    assert raw["onoise_spectrum"][2] == pytest.approx(2.5e-9)
+    assert raw["onoise_r.xd.xrm1.rbody"][0] == pytest.approx(4e-9)
+
+
+def test_read_raw_refuses_a_short_file(tmp_path):
+    text = (CASES / "noise_parts.raw").read_text().splitlines()
+    path = tmp_path / "short.raw"
+    path.write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(MeasureError, match="values"):
+        measure.read_raw(path)
+
+
+def test_read_raw_refuses_a_garbled_value(tmp_path):
+    text = (CASES / "noise_parts.raw").read_text().replace("2.5000000000000001e-09", "2.5e-0x")
+    path = tmp_path / "garbled.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
+
+
+def test_read_raw_refuses_a_missing_header(tmp_path):
+    text = (CASES / "noise_parts.raw").read_text().replace("No. Points: 3\n", "")
+    path = tmp_path / "headless.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="count"):
+        measure.read_raw(path)
+
+
+# THD AGAINST AMPLITUDE
+
+def test_amplitude_at_finds_a_cubic_crossing():
+    # third-order THD grows as the square of the amplitude
+    amplitudes = [150, 200, 250, 300, 350]
+    thd = [0.5 * (a / 200) ** 2 for a in amplitudes]
+    assert measure.amplitude_at(amplitudes, thd, 1.0) == pytest.approx(200 * math.sqrt(2), rel=1e-9)
+
+
+def test_amplitude_at_takes_the_first_crossing():
+    assert measure.amplitude_at([100, 200, 300, 400], [0.5, 2.0, 0.8, 3.0], 1.0) == pytest.approx(141.42, rel=1e-4)
+
+
+@pytest.mark.parametrize("amplitudes, thd", [
+    ([100, 200], [1.2, 3.0]),
+    ([100, 200], [0.2, 0.4]),
+    ([200, 100], [0.5, 2.0]),
+    ([100], [0.5]),
+    ([100, 200], [0.0, 2.0]),
+])
+def test_amplitude_at_refuses_a_sweep_without_a_crossing(amplitudes, thd):
+    with pytest.raises(MeasureError):
+        measure.amplitude_at(amplitudes, thd, 1.0)

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -149,3 +150,39 @@ def test_noise_outside_the_band_fails():
     narrow = {key: value[keep] for key, value in narrow.items()}
     with pytest.raises(model.ModelError):
         model.bp_noise(figures(), narrow, 27.0)
+
+
+# NOISE BY DEVICE CLASS
+
+def test_device_noise_sums_each_device_once():
+    raw = measure.read_raw(Path(__file__).parent / "cases" / "noise_parts.raw")
+    parts = model.device_noise(raw)
+    assert set(parts) == {("xd", "xm1"), ("xd", "xrm1")}
+    assert parts[("xd", "xm1")][2] == pytest.approx(1.5e-9 ** 2)
+    assert parts[("xd", "xrm1")][2] == pytest.approx(2e-9 ** 2)
+
+
+@pytest.mark.parametrize("nets, device, label", [
+    (["p1", "Y1", "tail1", "VSS"], "sky130_fd_pr__nfet_01v8_lvt", "pairs"),
+    (["tail2", "X", "p4", "VSS"], "sky130_fd_pr__nfet_01v8_lvt", "pairs"),
+    (["VSS", "VSS", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8_lvt", "other"),
+    (["pc1", "pc1", "rq1", "VSS"], "sky130_fd_pr__nfet_01v8_lvt", "cascode_bias"),
+    (["out", "pc1", "p1", "VSS"], "sky130_fd_pr__nfet_01v8_lvt", "pair_cascodes"),
+    (["tail1", "VBN", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8", "tails"),
+    (["pref", "VBN", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8", "standing_diode"),
+    (["X", "preff", "ssx", "VDD"], "sky130_fd_pr__pfet_01v8", "sources"),
+    (["dz", "out", "sdz", "VSS"], "sky130_fd_pr__nfet_01v8", "drivers"),
+    (["vddg", "sm2", "VSS"], "sky130_fd_pr__res_high_po_5p73", "mirror_resistors"),
+    (["pref", "preff", "VSS"], "sky130_fd_pr__res_high_po", "source_filter"),
+])
+def test_device_class_from_nets(nets, device, label):
+    assert model.device_class(nets, device) == label
+
+
+def test_subckt_devices_reads_only_its_cell(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other A B\nX1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+                    ".subckt ddcc X Y1\nX7 p1 Y1 tail1 VSS sky130_fd_pr__nfet_01v8_lvt ad=1 w=5 l=5\n.ends\n")
+    assert model.subckt_devices(path, "ddcc") == {"x7": (["p1", "Y1", "tail1", "VSS"], "sky130_fd_pr__nfet_01v8_lvt")}
+    with pytest.raises(model.ModelError):
+        model.subckt_devices(path, "missing")

@@ -179,6 +179,28 @@ def thd_percent(time, value, frequency, periods, harmonics=9, per_period=128):
     return 100.0 * math.sqrt(sum(spectrum[b] ** 2 for b in bins)) / fundamental
 
 
+def amplitude_at(amplitudes, thd, level):
+    """Amplitude at which THD first rises through level, log-log between points.
+
+    The amplitudes must rise. THD at or over level at the first amplitude, or
+    under it at the last, leaves the crossing outside the sweep and fails.
+    """
+    amplitudes = np.asarray(amplitudes, float)
+    thd = np.asarray(thd, float)
+    if len(amplitudes) < 2 or len(amplitudes) != len(thd) or np.any(np.diff(amplitudes) <= 0):
+        raise MeasureError("a sweep needs two or more rising amplitudes, one THD each")
+    if np.any(thd <= 0) or np.any(amplitudes <= 0):
+        raise MeasureError("amplitudes and THD must be positive")
+    if thd[0] >= level:
+        raise MeasureError(f"THD is {thd[0]:.3g}% at the lowest amplitude, over {level}%")
+    for index in range(1, len(thd)):
+        if thd[index] >= level:
+            a0, a1 = math.log(amplitudes[index - 1]), math.log(amplitudes[index])
+            t0, t1 = math.log(thd[index - 1]), math.log(thd[index])
+            return math.exp(a0 + (math.log(level) - t0) * (a1 - a0) / (t1 - t0))
+    raise MeasureError(f"THD stays under {level}% up to {amplitudes[-1]:.4g}")
+
+
 # SETTLING
 
 def envelope(time, value, period, step):

@@ -382,6 +382,9 @@ def biquad_netlist(path=BIQUAD):
     wires = {}
     for line in Path(path).read_text().splitlines():
         line = line.split(";")[0].strip()
+        match = re.match(r"\.param\s+(\w+)\s*=\s*(.+)$", line, re.IGNORECASE)
+        if match:
+            params[match.group(1)] = evaluate_size(match.group(2), params)
         if line.lower().startswith(".subckt biquad"):
             for name, value in re.findall(r"(\w+)=(\S+)", line):
                 params[name] = float(value.lower().replace("k", "e3"))

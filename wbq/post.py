@@ -12,6 +12,7 @@ USAGE = "usage: python3 -m wbq.post BENCH [FOLDER], FOLDER defaulting to $SIGNOF
 SMOOTH = 20e-9
 KICK_WINDOW = 0.6e-6
 HP_PEAK_TOP = 100e6
+THD_SWEEP_MVPP = (150, 200, 250, 300, 350, 400, 500)
 
 
 def say(name, value):
@@ -37,6 +38,17 @@ def thd(folder):
     for name, figure in (("thd", "bp_thd_pct"), ("thd300", "bp_thd300_pct")):
         table = measure.read_table(os.path.join(folder, f"{name}.dat"), ["time", "v(bp)"])
         say(figure, measure.thd_percent(table["time"], table["v(bp)"], TONE_HZ, periods=8))
+
+
+def thd_sweep(folder):
+    amplitudes, values = [], []
+    for mvpp in THD_SWEEP_MVPP:
+        table = measure.read_table(os.path.join(folder, f"thd_{mvpp}.dat"), ["time", "v(bp)"])
+        value = measure.thd_percent(table["time"], table["v(bp)"], TONE_HZ, periods=8)
+        say(f"bp_thd_{mvpp}mvpp_pct", value)
+        amplitudes.append(mvpp)
+        values.append(value)
+    say("thd_1pct_mvpp", measure.amplitude_at(amplitudes, values, 1.0))
 
 
 def wake(folder, vdd):
@@ -126,7 +138,7 @@ def hold_end(folder, vdd):
     say("kick_mv", abs(kick) * 1e3)
 
 
-BENCHES = {"ac": ac, "thd": thd, "supply": supply, "offset": offset}
+BENCHES = {"ac": ac, "thd": thd, "thd_sweep": thd_sweep, "supply": supply, "offset": offset}
 SUPPLY_BENCHES = {"wake": wake, "release": hold_end}  # these read SIGNOFF_VDD
 
 
