@@ -548,7 +548,6 @@ RESISTOR_CLASSES = (
     ("mirror_resistors", {"sm1", "sm2"}),
     ("cascode_bias", {"rq1", "rq2"}),
     ("standing_diode", {"srp"}),
-    ("source_filter", {"preff"}),
     ("sources", {"ssx", "ssz"}),
     ("drivers", {"sdx", "sdz"}),
     ("compensation", {"cc"}),
@@ -593,7 +592,7 @@ def device_class(nets, model):
         return "cascode_bias" if gate in ends else "pair_cascodes"
     if gate == "VBN":
         return "tails" if ends & {"tail1", "tail2"} else "standing_diode"
-    if gate in {"pref", "preff"}:
+    if gate == "pref":
         return "standing_diode" if "pref" in ends else "sources"
     if ends == {"VSS"} or ends == {"VDD"}:
         return "other"

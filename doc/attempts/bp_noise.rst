@@ -130,15 +130,32 @@ compared with that schematic.
    122, 143 to 146, 163 to 167 uVrms, HP peaking 1.3 to 3.5 dB, HP at 10 fo
    -2.4 to -3.4 dB and BP peak gain -1.1 to -1.6 dB.
 
+4. The reference chain taken out of the x noise, with the first stage as
+   it is. The sources' gates behind 600 kOhm and a 2 pF MIM (130 kHz),
+   shorted until PDB, with 6 kOhm sources: 143, 176 and 206 uVrms, the
+   filter rows as on the schematic of 56b587d. Or XMRN's gate behind
+   600 kOhm and 1 pF from VBN, shorted until PDB, with 4 kOhm sources: 150,
+   185 and 217 uVrms. Both broke the release. The release bench gave a kick
+   of 28 mV (source gates) and 40 mV (XMRN's gate) at ss_cold, against 2.1 mV
+   on the same schematic without the filter, and with the source-gate filter
+   BP settled 5.4 us after release at ss_cold and READY came 2.6 us before
+   the supply current was within 5%. At release XCF starts at vddg and only
+   XMRN's 5.5 uA discharges it, so the sources are nearly off when PDB
+   rises, and the rest relaxes through the 600 kOhm with a 1.5 us time
+   constant. The XMRN-gate form follows VBN until PDB, and its kick was not
+   traced to one cause in the time spent. A filter needs a charge path that
+   holds the node at its final value through the hold (for example a
+   switched copy of the diode and sink at five times their current), and a
+   release run at every corner before it is drawn. Not built.
+
 Kept
 ----
 
-The first stage is unchanged, and the reference chain is taken out of the
-x noise instead: the sources' gates sit behind 600 kOhm and a 2 pF MIM
-(130 kHz), shorted until PDB, and the sources have 6 kOhm instead of 4 kOhm.
-The schematic gives 143, 176 and 206 uVrms (from 179, 219 and 248), with the
-filter rows as on the schematic of 56b587d. The drawn core's figures are in
-the Conveyor for dynamic range note and the datasheet.
+None of the four is kept. By a hand estimate, the 6 kOhm sources would also
+leave x and z sources 0.1 V of Vsd at the crossing of ff devices, 85 C and
+1.62 V. The built
+conveyor carries only the cascode bias change of the headroom record, which
+leaves the noise where it was: 179, 219 and 248 uVrms on the schematic.
 
 Analysis
 --------
@@ -153,5 +170,6 @@ and their drop is bounded by headroom at ff_hot, where the bias current is
 1.7 times typical, while more driver degeneration lowers the second stage's
 gm and costs LP stop-band rejection. The 135 uVrms target therefore waits
 for the compensation that z does not copy (the exact-Q work in the plan's
-order), which lifts both limits. It stays in signoff/pending with the best
-figure of the kept design.
+order), which lifts both limits, and the reference chain's share, the
+largest, waits for a filter with a charge path through the hold. The row
+stays in signoff/pending with the figure of the built design.

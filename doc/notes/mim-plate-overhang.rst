@@ -20,3 +20,7 @@ are 1.44 um apart, over the 1.2 um that the KLayout deck asks between a
 bottom plate and other metal 3, and LVS matches. The preff landing under XCF
 first sat 0.5 um below its plate and failed the same rule (capm.11 in Magic,
 1.34 um to the MIM), so it now sits 1.3 um below the plate.
+
+The gate filter was then left out of the conveyor, since it broke the
+release (BP noise record in doc/attempts/), so the PMOS row ends at the
+Miller MIM again and the wider gap went with it.
