@@ -4,83 +4,63 @@ Conveyor for dynamic range
 The macro's dynamic range is the 1% THD amplitude in rms over the integrated
 BP noise. On the drawn core at 56b587d it was 51 to 53 dB: 194 to 267 uVrms of
 noise by the model and 1% THD near 245, 320 and 270 mVpp at ss_cold, tt and
-ff_hot. The aims are 135 uVrms at every corner and 1% THD at 300 mVpp or
-more, within 1.2 mA at tt.
+ff_hot. The aims were 135 uVrms at every corner and 1% THD at 300 mVpp or
+more, within 1.2 mA at tt. Neither is met by the built conveyor. What was
+learned, what was tried and why each attempt stopped are in the BP noise
+record and the headroom and 300 mVpp THD record in doc/attempts/.
 
-The model's split by device class (BP noise record in doc/attempts/) showed
-that half of the noise power came from the reference chain through the x
-standing source, and most of the rest from the pairs and the mirror (x
-noise) and the drivers and sources (z noise). The pairs' share falls only
-with more pair gm, which the compensation bounds (three recorded attempts
-in the same record), so this change takes the reference chain out and
-leaves the first stage as it is.
+Noise
+-----
 
-Change
-------
+The model's split by device class showed that half of the noise power came
+from the reference chain. XMRN copies VBN's noise five times into the x
+standing source, and the follower's output impedance at 1 MHz (about
+340 Ohm) turns it into x noise. The rest is the pairs and the mirror (x
+noise) and the drivers and sources (z noise).
 
-- Source gate filter. XRF (600 kOhm, res_high_po 0.35 x 560 um) and XCF
-  (2 pF MIM to vddg) put the gates of the x and z standing sources behind a
-  130 kHz low-pass from the standing diode. The sources' own gate
-  capacitance is bootstrapped by their degeneration, so the MIM is needed.
-  XMF (nfet_01v8, gate pdh) shorts the resistor until PDB rises, so the gates
-  settle with the bias lines during the hold and the release timing does
-  not change. After PDB the node carries no DC current, so it adds no
-  offset.
-- Source degeneration 6 kOhm (was 4 kOhm), and the standing diode's
-  resistor 30 kOhm to keep the one-to-five ratio. The drop is 0.51 V at
-  ff_hot, which leaves 0.3 V for the source with x at VCM plus 0.175 V.
-- Cascode bias diode XMQ at half a pair device (W/L 5/5, was 10/5) with Rq
-  12 kOhm (was 24.3 kOhm). At 10 uA its overdrive is a pair device's at
+- A low-pass on the sources' gates or on XMRN's gate, shorted until PDB,
+  took 16 to 20% off the noise on the schematic, but broke the release (a
+  kick of 28 to 40 mV at ss_cold). The review of this note showed why for
+  the gate filter (case E1): the 2 pF must be discharged by XMRN's 5.5 uA
+  alone, so the sources are nearly off when PDB rises. A filter needs a
+  charge path that holds the node at its final value through the hold.
+- More pair gm lowered the noise to 133 to 153 uVrms at ff_hot, but the
+  conveyor copies its Miller current into z. With the same capacitor the
+  follower's unity gain passed 11 MHz and HP peaked through node D, and a
+  larger capacitor damped Q, lowered BP gain and fed x back into A above fo.
+- The z noise is 4kT/R of the drivers' and sources' degeneration. More
+  driver degeneration costs LP stop-band rejection on the drawn core, and
+  6 kOhm sources would leave the sources 0.1 V of Vsd at ff devices, 85 C
+  and 1.62 V (case E2, by hand).
+
+Headroom and THD at 300 mVpp
+----------------------------
+
+The built change is to the cascode bias alone:
+
+- The cascode bias diode XMQ is half a pair device (W/L 5/5, was 10/5), with
+  Rq 12 kOhm (was 24.3 kOhm). At 10 uA its overdrive is a pair device's at
   20 uA, so the pair Vds follows the pairs' own overdrive over the corners,
   and the smaller I Rq, which spreads three times with IREF, lifts the pair
   drains less into the out side's room at ff_hot.
-- Pair cascodes W = 40 um (was 20), for a lower Vgs when one side of a pair
-  takes the whole tail at 175 mV.
+- The pair cascodes are 40 um wide (was 20), for a lower Vgs when one side
+  of a pair takes most of the tail.
 
-The drivers stay at 2.5 kOhm. At 3.5 kOhm the schematic's LP gain at 10 fo
-rose by 1.6 dB, which the drawn core, 4.7 dB worse than its schematic at
-56b587d, cannot spare under the -30 dB row.
+On the schematic the least margin at y = VCM plus and minus 0.175 V went
+from -28.5, -11.3 and -79.2 mV to -20.9, -4.1 and -60.2 mV at ss_cold, tt
+and ff_hot (`signoff sim signoff/wakebiquad.toml ddcc_loop --schematic`,
+2026-12-25), with every other schematic figure within a few tenths of a
+percent. The rest of the gap is the tail at ff_hot and the pairs' linear
+range at ss_cold, which the same stack cannot hold together under the
+constant-gm bias (the record gives the analysis and two changes that
+would).
 
-Predicted figures
------------------
+Layout
+------
 
-From the schematic (`signoff sim signoff/wakebiquad.toml ac thd ddcc_loop
-model offset --schematic`, 2026-12-25), beside the schematic at 56b587d:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - 56b587d
-     - This change
-   * - BP noise, model, ss_cold / tt / ff_hot (uVrms)
-     - 179 / 219 / 248
-     - 143 / 176 / 206
-   * - BP THD at 300 mVpp, ss_cold / tt / ff_hot (%)
-     - 1.82 / 0.93 / 1.31
-     - 1.95 / 0.96 / 1.32
-   * - 1% THD amplitude at ss_cold, from the 300 mVpp THD (mVpp)
-     - 222
-     - 215
-   * - Least Vds - Vdsat at VCM plus and minus 0.175 V, ss_cold / tt / ff_hot (mV)
-     - -28.5 / -11.3 / -79.2
-     - -21.2 / -4.1 / -60.2
-   * - LP offset, signed sigma over 30 samples at tt (mV)
-     - 5.0 (drawn)
-     - 4.9
-   * - Conveyor supply current at tt (uA)
-     - 196
-     - 194
-
-The drawn core adds track capacitance and coupling to out, mir and X, which
-on 56b587d raised the model's noise by 8% and lowered fo by 2.3%, so the
-drawn figures are expected near 155, 190 and 225 uVrms. The noise target of
-135 uVrms and the 300 mVpp THD row are not met by this change. At ss_cold
-the pairs lose their linear range (incremental gain 0.70 of its small-signal
-value at 150 mV), and at ff_hot the tail drops out of saturation when y falls
-175 mV, so more pair current, which gave 0.79% at ss_cold, raised THD at
-ff_hot to 1.50% (THD sweep of the attempts in the BP noise record). Both
-stay in signoff/pending with their best figures.
+ddcc is redrawn with the new cascode bias, and its x and z drivers, x and z
+standing sources and mirror are now common centroid (A B B A A B B A), as the
+input quad is (Layout record in doc/).
 
 LP offset sensitivity
 ---------------------
@@ -88,8 +68,8 @@ LP offset sensitivity
 A 1 mV gate offset on one device of every conveyor moved LP as below (.op of
 the macro at tt on the schematic, sources added to a copy of ddcc). The
 device sigma is the kit's threshold coefficient over the root of the gate
-area. The LP sigma of a class treats the three conveyors' shares as equal
-and adds the class's devices in power.
+area (12 mV um taken for pfet_01v8_lvt). The LP sigma of a class treats the
+three conveyors' shares as equal and adds the class's devices in power.
 
 .. list-table::
    :header-rows: 1
@@ -107,23 +87,19 @@ and adds the class's devices in power.
      - 1.73 mV
      - 3.8 mV
    * - drivers, nfet_01v8 24/2, two
-     - 5.74 mV
+     - 5.77 mV
      - 0.49 mV
      - 2.3 mV
    * - standing sources, pfet_01v8 80/2, two
-     - 3.02 mV
+     - 4.07 mV
      - 0.47 mV
-     - 1.2 mV
+     - 1.6 mV
    * - cascode diode, pair cascode, tail
      - under 0.05 mV
      -
      - under 0.1 mV
 
-The sum is 5.2 mV, against 4.9 mV measured, under the 7 mV aim. The change
-touches only the sources, whose share falls with the larger degeneration.
-
-Review
-------
-
-Cases from the review of this note are in the design review table (E1 and
-on), with the run that covers each.
+The devices give 5.3 mV. The degeneration resistors' mismatch, left out of
+the table, adds about 0.5 to 0.6 mV each for the four x and z resistors by
+hand (case E5), for about 5.7 mV in all. The cascode bias change does not
+enter. The 30-sample offset run gives the measured figure (datasheet).

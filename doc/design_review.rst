@@ -10,6 +10,11 @@ review of the delayed z-hold release. N1 to N4 came from a review of the
 changed plan after the first circuit, and V1 to V5 from a review of the
 changed conveyor, by a reviewer who saw only the specification, the conveyor
 offset design note and the conveyor netlist and worked its cases by hand.
+M3 and M5 came from the review of the plan after the specification was met,
+and D1 to D4 from the review of the drawn core. E1 to E6 came from a review
+of the conveyor for dynamic range, by a reader who saw only the
+specification, the plan, that design note and the conveyor netlist, worked
+its cases by hand and ran no simulation.
 Each case below is kept with the fix that
 the design carries and the bench or run that shows it. Where the run is not
 built yet, the row says which part will carry it.
@@ -309,4 +314,86 @@ built yet, the row says which part will carry it.
      - Corrected to 0.15 V, 1.4 and 2.7 times (measured), two gates and
        3.4 mV um.
      - Read against the netlist.
-
+   * - M3
+     - At 300 mVpp the y inputs swing 150 mV and HP about 172 mV at ss_cold,
+       while the headroom row tested only plus and minus 0.1 V, where the
+       margin was already 5.1 mV, so the pairs would run in triode at the
+       THD peaks while the row still passed.
+     - Hides triode pairs
+     - ddcc_loop tests y at VCM plus and minus 0.175 V. The row is missed
+       there and stands in signoff/pending after three recorded attempts
+       (headroom and 300 mVpp THD record).
+     - ddcc_headroom and thd_300mvpp at every corner.
+   * - M5
+     - Code sweeps and trim searches at every corner would push CI past its
+       aim.
+     - Pushes CI time
+     - The THD sweep against amplitude and the 300-sample runs are make
+       targets outside CI (`make dynamic-range`, `make offset-long`), with
+       their results recorded in doc/.
+     - CI wall time in each closing note.
+   * - D1
+     - In 30 mismatch samples at ss_cold one die never raised READY, since
+       IRPL against 0.97 ICHK had too little margin for the chains'
+       mismatch where their overdrive is lowest.
+     - Breaks READY on some dies
+     - A comparison margin of four sigma of the ratio (note on READY
+       mismatch margin).
+     - wake_ready with 30 samples at ss_cold, and `make ready-long`.
+   * - D2
+     - `make sim` simulated before any layout was built and stopped on a
+       fresh clone.
+     - Breaks the main command
+     - Every target that simulates depends on the layouts.
+     - Both README commands on a fresh clone with an empty HOME.
+   * - D3
+     - ddcc_loop carried its own stale copy of the filter's passives.
+     - Hides a drift
+     - The sizes are global parameters of biquad.spice, which ddcc_loop and
+       ddcc_block include, and which the model reads with the netlist.
+     - ddcc_loop, ddcc_block and the model's block decks.
+   * - D4
+     - Drivers, standing sources and mirror were interdigitated A B A B, so
+       a gradient landed on the x-to-z match and the mirror.
+     - Risks LP offset on silicon
+     - Drawn A B B A A B B A.
+     - LVS of the redrawn ddcc; Layout record.
+   * - E1
+     - The sources' gate filter (600 kOhm, 2 pF) starts each release at
+       vddg and only XMRN's 5.5 uA discharges it at ss_cold, so the sources
+       are nearly off at PDB and relax with a 1.5 us time constant.
+     - Blocks wake_bp and ready_after_bias
+     - Confirmed on the schematic (BP settled at 5.4 us, READY 2.6 us early,
+       kick 28 mV at ss_cold). The filter is not built.
+     - BP noise record; release and wake at every corner.
+   * - E2
+     - With 6 kOhm sources at ff devices, 85 C and 1.62 V, the sources keep
+       only 0.1 V of Vsd with x at VCM, so Rz falls and Q with it.
+     - Risks q and thd at a crossing
+     - The sources stay at 4 kOhm.
+     - `make crossings`.
+   * - E3
+     - The headroom row at plus and minus 0.175 V is missed at every corner
+       and was not listed.
+     - Hides a miss
+     - Listed in signoff/pending with its best figure and record.
+     - signoff/pending, printed by CI.
+   * - E4
+     - The schematic's THD at 300 mVpp rose a little at every corner with
+       the filter and degeneration changes, eating the 200 mVpp row's
+       amplitude margin.
+     - Risks thd
+     - Those changes are not built. The built change leaves THD as it was.
+     - thd at every corner on the drawn core.
+   * - E5
+     - The offset table left out the degeneration resistors' mismatch.
+     - Minor
+     - Added by hand, about 0.5 to 0.6 mV each.
+     - offset with 30 samples, `make offset-long`.
+   * - E6
+     - The note claimed the first stage unchanged while the cascodes
+       changed, mixed a drawn baseline into a schematic column and gave
+       2.3 pA for 4kT/6 kOhm (1.66 pA).
+     - Minor
+     - The note was rewritten for the built change.
+     - Read against the netlist.

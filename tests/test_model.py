@@ -170,10 +170,13 @@ def test_device_noise_sums_each_device_once():
     (["out", "pc1", "p1", "VSS"], "sky130_fd_pr__nfet_01v8_lvt", "pair_cascodes"),
     (["tail1", "VBN", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8", "tails"),
     (["pref", "VBN", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8", "standing_diode"),
-    (["X", "pref", "ssx", "VDD"], "sky130_fd_pr__pfet_01v8", "sources"),
+    (["X", "preff", "ssx", "VDD"], "sky130_fd_pr__pfet_01v8", "sources"),
+    (["pbd", "pbd", "sbd", "VDD"], "sky130_fd_pr__pfet_01v8", "source_filter"),
+    (["nbs", "VBN", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8", "source_filter"),
     (["dz", "out", "sdz", "VSS"], "sky130_fd_pr__nfet_01v8", "drivers"),
     (["vddg", "sm2", "VSS"], "sky130_fd_pr__res_high_po_5p73", "mirror_resistors"),
     (["vddg", "srp", "VSS"], "sky130_fd_pr__res_high_po", "standing_diode"),
+    (["pref", "preff", "VSS"], "sky130_fd_pr__res_high_po", "source_filter"),
 ])
 def test_device_class_from_nets(nets, device, label):
     assert model.device_class(nets, device) == label

@@ -548,6 +548,7 @@ RESISTOR_CLASSES = (
     ("mirror_resistors", {"sm1", "sm2"}),
     ("cascode_bias", {"rq1", "rq2"}),
     ("standing_diode", {"srp"}),
+    ("source_filter", {"preff", "sbd"}),
     ("sources", {"ssx", "ssz"}),
     ("drivers", {"sdx", "sdz"}),
     ("compensation", {"cc"}),
@@ -590,9 +591,11 @@ def device_class(nets, model):
     ends = {drain, source}
     if gate in {"pc1", "pc2"}:
         return "cascode_bias" if gate in ends else "pair_cascodes"
+    if gate == "pbd" or ends & {"pbd", "nbs"}:
+        return "source_filter"
     if gate == "VBN":
         return "tails" if ends & {"tail1", "tail2"} else "standing_diode"
-    if gate == "pref":
+    if gate in {"pref", "preff"}:
         return "standing_diode" if "pref" in ends else "sources"
     if ends == {"VSS"} or ends == {"VDD"}:
         return "other"
