@@ -364,14 +364,16 @@ built yet, the row says which part will carry it.
        are nearly off at PDB and relax with a 1.5 us time constant.
      - Blocks wake_bp and ready_after_bias
      - Confirmed on the schematic (BP settled at 5.4 us, READY 2.6 us early,
-       kick 28 mV at ss_cold). The filter is not built.
-     - BP noise record; release and wake at every corner.
+       kick 28 mV at ss_cold). Until PDB a diode and a sink at five times the
+       reference's size join pref, so the node charges six times faster at
+       its final voltage.
+     - release and wake at every corner (BP noise record).
    * - E2
      - With 6 kOhm sources at ff devices, 85 C and 1.62 V, the sources keep
        only 0.1 V of Vsd with x at VCM, so Rz falls and Q with it.
      - Risks q and thd at a crossing
      - The sources stay at 4 kOhm.
-     - `make crossings`.
+     - `make crossings` (ddcc_loop and ac at ff devices, 85 C, 1.62 V).
    * - E3
      - The headroom row at plus and minus 0.175 V is missed at every corner
        and was not listed.
@@ -383,7 +385,9 @@ built yet, the row says which part will carry it.
        the filter and degeneration changes, eating the 200 mVpp row's
        amplitude margin.
      - Risks thd
-     - Those changes are not built. The built change leaves THD as it was.
+     - The degeneration change is not built. With the filter and the cascode
+       bias change THD stays within a few hundredths of a percent of its
+       former figures.
      - thd at every corner on the drawn core.
    * - E5
      - The offset table left out the degeneration resistors' mismatch.

@@ -142,20 +142,21 @@ compared with that schematic.
    the supply current was within 5%. At release XCF starts at vddg and only
    XMRN's 5.5 uA discharges it, so the sources are nearly off when PDB
    rises, and the rest relaxes through the 600 kOhm with a 1.5 us time
-   constant. The XMRN-gate form follows VBN until PDB, and its kick was not
-   traced to one cause in the time spent. A filter needs a charge path that
-   holds the node at its final value through the hold (for example a
-   switched copy of the diode and sink at five times their current), and a
-   release run at every corner before it is drawn. Not built.
+   constant. The XMRN-gate form's kick was not traced to one cause.
 
 Kept
 ----
 
-None of the four is kept. By a hand estimate, the 6 kOhm sources would also
-leave x and z sources 0.1 V of Vsd at the crossing of ff devices, 85 C and
-1.62 V. The built
-conveyor carries only the cascode bias change of the headroom record, which
-leaves the noise where it was: 179, 219 and 248 uVrms on the schematic.
+The source-gate filter with a charge path through the hold. Until PDB, a
+diode of a source's size with 4 kOhm and a sink of five VBN units join pref
+through switches on pdh, so the node charges six times faster and sits at
+its final voltage when they let go. The sources stay at 4 kOhm, since by a
+hand estimate 6 kOhm would leave them 0.1 V of Vsd at the crossing of ff
+devices, 85 C and 1.62 V. On the schematic, with the MIM at 32 um (it is
+built at 30 um, 1.9 pF, the generator's largest plate), this gives 146, 179 and 209
+uVrms, BP settled 1.60 us after release at ss_cold as without the filter,
+and a release kick of 3.6, 4.8 and 6.9 mV at ss_cold, tt and ff_hot (2.1,
+1.6 and 4.9 mV without it). The drawn figures are in the datasheet.
 
 Analysis
 --------
@@ -170,6 +171,5 @@ and their drop is bounded by headroom at ff_hot, where the bias current is
 1.7 times typical, while more driver degeneration lowers the second stage's
 gm and costs LP stop-band rejection. The 135 uVrms target therefore waits
 for the compensation that z does not copy (the exact-Q work in the plan's
-order), which lifts both limits, and the reference chain's share, the
-largest, waits for a filter with a charge path through the hold. The row
-stays in signoff/pending with the figure of the built design.
+order), which lifts both limits. The row stays in signoff/pending with the
+figure of the built design.
