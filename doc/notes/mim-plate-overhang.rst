@@ -21,6 +21,8 @@ bottom plate and other metal 3, and LVS matches. The preff landing under XCF
 first sat 0.5 um below its plate and failed the same rule (capm.11 in Magic,
 1.34 um to the MIM), so it now sits 1.3 um below the plate.
 
-The gate filter was then left out of the conveyor, since it broke the
-release (BP noise record in doc/attempts/), so the PMOS row ends at the
-Miller MIM again and the wider gap went with it.
+The gate filter was later left out of the conveyor, since it broke the
+release (BP noise record in doc/attempts/), and the wider gap went with it.
+The filter is back, with its hold-time charge path, and XCF, now 30 um, again
+follows the Miller MIM at the end of the PMOS row, so the script keeps the
+extra 1.5 um there once more.
