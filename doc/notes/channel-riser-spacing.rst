@@ -19,7 +19,8 @@ fingers of the input quad lie below XRM1.
 Fix
 ---
 
-preff now takes the bottom upper track and vddg the one above it. preff
-lands in the upper half only at the standing sources' gate and under XCF,
-and neither has a riser of nbs or p4 below it, so both decks pass. The rule
-is kept beside the track lists in the script.
+preff now takes the bottom upper track and vddg the one above it, and the
+top lower track holds preff and p3. preff lands in the upper half only at
+the standing sources' gate and under XCF, and no riser of the top lower
+track stands below either, so both decks pass. The rule is kept beside the
+track lists in the script.
