@@ -10,10 +10,11 @@ set gap 1.4
 # Nets that share a track hold separate stretches of it. Risers to the top lower track and
 # to the bottom upper track end 0.26 um apart, so the nets of those two tracks must not have
 # pins at the same x. pdh falls at PDB in every conveyor at once, so its lower track keeps
-# clear of VBN and its riser clear of Z, where the step would kick the integrators.
+# clear of VBN and its riser clear of Z, where the step would kick the integrators. VSS runs
+# between X and Z, whose coupling along the row raises LP at 10 fo.
 set lower {
     {ZREF rq1 Y3 VBNC} {PD nbs p1 dx} {pdl tail1 rq2 sdx} {PDB VBN dz} {p2 sdz} {pref Y1} {pc1 Y2}
-    pc2 mir out X Z VSS pbd {pdh tail2} p4 {preff p3}
+    pc2 mir out X VSS Z p4 pbd {pdh tail2} p3 preff
 }
 set upper {
     preff vddg pc2 pc1 pref pdh {PDB sbd} {pbd sm1} {pdl srp sm2} {PD ssx m2} {ZREF VBP ssz m1} {Z VBPC}

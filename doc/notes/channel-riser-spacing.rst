@@ -20,7 +20,6 @@ Fix
 ---
 
 preff now takes the bottom upper track and vddg the one above it, and the
-top lower track holds preff and p3. preff lands in the upper half only at
-the standing sources' gate and under XCF, and no riser of the top lower
-track stands below either, so both decks pass. The rule is kept beside the
+top lower track is preff's own. The two preff tracks then meet only their
+own net's risers, so both decks pass. The rule is kept beside the
 track lists in the script.

@@ -23,7 +23,7 @@ from nbs beside the gate of XMBS.
 Fix
 ---
 
-pdh's lower track now lies between pbd and p4, clear of VBN. pbd's riser
+pdh's lower track now lies between pbd and p3, clear of VBN. pbd's riser
 stands between those of Z and pdh, because pdh's riser next to Z's cost
 another 1.1 mV. With bias_dist from its schematic the kick at ff_hot fell to
 8.9 mV, and the drawn-core figures are in the Layout record. The coupling of
