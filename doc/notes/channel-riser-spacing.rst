@@ -20,6 +20,6 @@ Fix
 ---
 
 preff now takes the bottom upper track and vddg the one above it, and the
-top lower track is preff's own. The two preff tracks then meet only their
-own net's risers, so both decks pass. The rule is kept beside the
-track lists in the script.
+top lower track is preff's own. Every riser to those two tracks then
+belongs to preff, so both decks pass. The rule is kept beside the track
+lists in the script.
