@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/wakebiquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 3
 
-.PHONY: deps sim test pytest signoff layout layout-png datasheet-plots bench crossings offset-long clean
+.PHONY: deps sim test pytest signoff layout layout-png datasheet-plots bench crossings offset-long ready-long clean
 
 # Python packages of the measurements, installed only when missing
 deps:
@@ -77,6 +78,10 @@ crossings: deps
 # LP offset over 300 mismatch samples at typical, recorded in the LP offset record
 offset-long: deps
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --out build/offset-long
+
+# READY over 300 mismatch samples at ss_cold, recorded in the READY mismatch record
+ready-long: deps layout
+	$(SIGNOFF) sim $(CONFIG) wake_ready --corner ss_cold --samples 300 --out build/ready-long -j $(JOBS)
 
 # One bench at one corner: make bench BENCH=thd CORNER=ss_cold
 bench: deps

@@ -64,3 +64,43 @@ def test_missing_file_fails(tmp_path):
 
 def test_unknown_bench_fails(tmp_path):
     assert post.main(["post", "noise", str(tmp_path)]) == 2
+
+
+def write_wake_ready(folder, ready_delays, vdd=1.62):
+    # PD as in the wake_ready deck: an aborted release, then two that must reach READY;
+    # the supply current rises linearly over 1 us after each release
+    time = np.arange(0, 6.5e-6 + 1e-12, 2e-9)
+    edges = [(0.5e-6, 0.95e-6), (1.0e-6, 3.5e-6), (3.55e-6, 20e-6)]
+    pd = np.full_like(time, vdd)
+    current = np.zeros_like(time)
+    ready = np.zeros_like(time)
+    for (release, rise), delay in zip(edges, [None] + list(ready_delays)):
+        on = (time >= release) & (time < rise)
+        pd[on] = 0.0
+        current[on] = -0.55e-3 * np.minimum(1.0, (time[on] - release) / 1e-6)
+        if delay is not None:
+            ready[on & (time >= release + delay)] = vdd
+    with open(folder / "wake_ready.dat", "w") as handle:
+        handle.write(" time v(pd) v(ready) i(vsup)\n")
+        for row in zip(time, pd, ready, current):
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+def test_wake_ready_figures(tmp_path, capsys, monkeypatch):
+    write_wake_ready(tmp_path, [1.4e-6, 1.2e-6])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert post.main(["post", "wake_ready", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["ready_faults"] == 0
+    assert values["ready_us"] == pytest.approx(1.4, abs=0.005)
+    # the current is within 5% after 0.95 us, so the worse margin is 1.2 - 0.95 us
+    assert values["ready_margin_us"] == pytest.approx(0.25, abs=0.015)
+
+
+def test_wake_ready_counts_a_missing_ready(tmp_path, capsys, monkeypatch):
+    write_wake_ready(tmp_path, [None, 1.2e-6])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert post.main(["post", "wake_ready", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == {"ready_faults": 1}
+    assert "no READY rise after release 1" in captured.err

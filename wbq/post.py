@@ -38,6 +38,35 @@ def thd(folder):
     say("bp_thd_pct", measure.thd_percent(table["time"], table["v(bp)"], TONE_HZ, periods=8))
 
 
+def tone_off_ready(path, vdd):
+    """READY against the bias current in a tone-off run, over every release.
+
+    The first release is the aborted one. Prints the fault count and each
+    release's delay and margin, and returns the lists of delays and margins.
+    """
+    second = measure.read_table(path, ["time", "v(pd)", "v(ready)", "i(vsup)"])
+    grid, current = measure.smooth(second["time"], -second["i(vsup)"], SMOOTH)
+    pd = np.interp(grid, second["time"], second["v(pd)"])
+    ready = np.interp(grid, second["time"], second["v(ready)"])
+    faults = []
+    try:
+        results = measure.ready_timing(grid, pd, ready, current, vdd, band=0.05,
+                                       final_window=FINAL_WINDOW, aborted=(0,), guard=SMOOTH,
+                                       faults=faults)
+    except measure.MeasureError:
+        if faults:
+            say("ready_faults", len(faults))
+        raise
+    say("ready_faults", 0)
+    margins = [entry["margin"] for entry in results if entry["margin"] is not None]
+    delays = [entry["delay"] for entry in results if entry["delay"] is not None]
+    for number, entry in enumerate(results):
+        if entry["delay"] is not None:
+            say(f"release{number}_ready_us", entry["delay"] * 1e6)
+            say(f"release{number}_margin_us", entry["margin"] * 1e6)
+    return delays, margins
+
+
 def wake(folder, vdd):
     # Tone on: envelope settling of BP, worst of the tone phases.
     settles, delays = [], []
@@ -62,30 +91,19 @@ def wake(folder, vdd):
     say("bp_settle_us", settle * 1e6)
 
     # Tone off: READY against the bias current, over every release.
-    second = measure.read_table(os.path.join(folder, "wake2.dat"), ["time", "v(pd)", "v(ready)", "i(vsup)"])
-    grid, current = measure.smooth(second["time"], -second["i(vsup)"], SMOOTH)
-    pd = np.interp(grid, second["time"], second["v(pd)"])
-    ready = np.interp(grid, second["time"], second["v(ready)"])
-    faults = []
-    try:
-        results = measure.ready_timing(grid, pd, ready, current, vdd, band=0.05,
-                                       final_window=FINAL_WINDOW, aborted=(0,), guard=SMOOTH,
-                                       faults=faults)
-    except measure.MeasureError:
-        if faults:
-            say("ready_faults", len(faults))
-        raise
-    say("ready_faults", 0)
-    margins = [entry["margin"] for entry in results if entry["margin"] is not None]
-    delays += [entry["delay"] for entry in results if entry["delay"] is not None]
-    for number, entry in enumerate(results):
-        if entry["delay"] is not None:
-            say(f"release{number}_ready_us", entry["delay"] * 1e6)
-            say(f"release{number}_margin_us", entry["margin"] * 1e6)
+    off_delays, margins = tone_off_ready(os.path.join(folder, "wake2.dat"), vdd)
+    delays += off_delays
     ready_us = max(delays) * 1e6
     say("ready_us", ready_us)
     say("ready_margin_us", min(margins) * 1e6)
     say("wake_us", max(ready_us, settle * 1e6))
+
+
+def wake_ready(folder, vdd):
+    # The wake bench's tone-off run alone, short enough for mismatch samples.
+    delays, margins = tone_off_ready(os.path.join(folder, "wake_ready.dat"), vdd)
+    say("ready_us", max(delays) * 1e6)
+    say("ready_margin_us", min(margins) * 1e6)
 
 
 def supply(folder):
@@ -126,7 +144,7 @@ def hold_end(folder, vdd):
 
 
 BENCHES = {"ac": ac, "thd": thd, "supply": supply, "offset": offset}
-SUPPLY_BENCHES = {"wake": wake, "release": hold_end}  # these read SIGNOFF_VDD
+SUPPLY_BENCHES = {"wake": wake, "wake_ready": wake_ready, "release": hold_end}  # these read SIGNOFF_VDD
 
 
 def main(argv):
