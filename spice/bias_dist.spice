@@ -80,8 +80,9 @@ XRPQB SPQ SPQR VSS sky130_fd_pr__res_high_po W=1.41 L=15.1
 XMSPQ SPQ BSTB VDDG VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * REPLICA SINK
-* Settled, IRPL sits 6 to 10% above ICHK over the corners, so READY's 0.97
-* threshold is crossed on the steep part of the RC rise and not on its tail.
+* Settled, IRPL sits 6 to 10% above ICHK over the corners, so READY's
+* threshold in ready_det, 0.85 ICHK, is crossed on the steep part of the RC
+* rise and not on its tail.
 XRR VBN RG VSS sky130_fd_pr__res_high_po W=0.35 L=160
 XCR RG VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XMNR IRPL RG VSS VSS sky130_fd_pr__nfet_01v8 L=0.9 W=8.4 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34  ; 5% over the unit

@@ -8,15 +8,24 @@ XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CHECK CURRENT
-* Large L and area keep the 0.97 ratio well inside the 3% band (sigma about 1%).
-XMP1 ICHK ICHK VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP2 DEC ICHK VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=19.4 nf=1 ad=5.63 as=5.63 pd=39.38 ps=39.38  ; 0.97 ICHK
+* READY needs IRPL above 0.85 ICHK. The settled IRPL/ICHK ratio is 1.054 at
+* ss_cold with a mismatch sigma of 4.5% (0.048), so the threshold lies 4.3
+* sigma below it; 0.97 lay only 1.6 sigma below. Most of that sigma comes
+* from the VBN diode and replica sink of bias_dist and the IREF and ICHK
+* sinks of bias_ref; the six devices here give 1.6%.
+* Low-threshold PMOS at W/L 5, so ICHK and IRPL sit 0.58 V up at ss_cold, as
+* before: a standard-threshold diode put them at 0.15 V, with the ICHK sink
+* at the edge of saturation. L = 6 um and 2.25 times the former area halve
+* their threshold spread, and their gates still charge within the blanking.
+XMP1 ICHK ICHK VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMP2 DEC ICHK VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=25.5 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58  ; 0.85 ICHK
 
 * REPLICA CURRENT
-XMP3 IRPL IRPL VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP4 REP IRPL VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMN1 REP REP VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN2 DEC REP VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP3 IRPL IRPL VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMP4 REP IRPL VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Four times the former area at the same W/L: 0.35% of the ratio each.
+XMN1 REP REP VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN2 DEC REP VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * PD CLAMPS
 XMC1 ICHK PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
