@@ -10,8 +10,8 @@ vpd pd 0 0
 xref vdd 0 pd iref ichk run bias_ref
 xdist vdd 0 pd iref pdb vbn vbnc vbp vbpc irpl bias_dist
 * the detector's diodes, which the reference and the replica pull from
-XMCK ichk ichk vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMRP irpl irpl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCK ichk ichk vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMRP irpl irpl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * FOLLOWERS UNDER THE FILTER'S LOADS
 * y3 drives; y1 and y2 sit at VCM. Each x carries its resistor and the next

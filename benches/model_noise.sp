@@ -9,8 +9,8 @@ vref vcm 0 {vcm}
 vpd pd 0 0
 xref vdd 0 pd iref ichk run bias_ref
 xdist vdd 0 pd iref pdb vbn vbnc vbp vbpc irpl bias_dist
-XMCK ichk ichk vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMRP irpl irpl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCK ichk ichk vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMRP irpl irpl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * CONVEYOR IN THE SECOND PLACE
 vy1 y1 0 dc {vcm} ac 1
