@@ -4,11 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 3
 
-<<<<<<< HEAD
-.PHONY: deps sim test pytest signoff layout layout-png datasheet-plots bench crossings offset-long dynamic-range clean
-=======
-.PHONY: deps sim test pytest signoff layout layout-png datasheet-plots bench crossings offset-long ready-long clean
->>>>>>> ready-margin
+.PHONY: deps sim test pytest signoff layout layout-png datasheet-plots bench crossings offset-long ready-long dynamic-range clean
 
 # Python packages of the measurements, installed only when missing
 deps:
@@ -83,7 +79,6 @@ crossings: deps layout
 offset-long: deps layout
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --out build/offset-long
 
-<<<<<<< HEAD
 # THD against tone amplitude and the model's noise at the three corners, outside CI,
 # written to the datasheet's dynamic range table
 SWEEPS := signoff/sweeps/wakebiquad.toml
@@ -91,11 +86,10 @@ SWEEPS := signoff/sweeps/wakebiquad.toml
 dynamic-range: deps layout
 	$(SIGNOFF) sim $(SWEEPS) thd_sweep model --corner tt,ss_cold,ff_hot --out build/dynamic-range
 	python3 scripts/dynamic_range.py "$(RUN)" build/dynamic-range doc/datasheet_dynamic_range.rst
-=======
+
 # READY over 300 mismatch samples at ss_cold, recorded in the READY mismatch record
 ready-long: deps layout
 	$(SIGNOFF) sim $(CONFIG) wake_ready --corner ss_cold --samples 300 --out build/ready-long -j $(JOBS)
->>>>>>> ready-margin
 
 # One bench at one corner: make bench BENCH=thd CORNER=ss_cold
 bench: deps layout
