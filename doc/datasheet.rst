@@ -30,7 +30,7 @@ Block diagram
       |    |                 | IRPL                     |  |   |   |
       |    | ICHK    +-------v---------------+         HP  BP BPN  LP
       |    +-------->|       ready_det       |
-      |      RUN     | IRPL against 0.97 ICHK|   VIN1 VIN2 VIN3 VCM
+      |      RUN     | IRPL against 0.85 ICHK|   VIN1 VIN2 VIN3 VCM
       +------------->| blanked until RUN     |   into biquad
                      +-----------+-----------+
                                  |
@@ -292,7 +292,8 @@ At PD release the conveyor headers and the reference start within about
 200 ns, and the integrating capacitors stay held at VCM until PDB rises
 0.34 to 0.57 us after release (release bench of the same run), so the
 conveyors cannot kick them while their bias comes up. READY follows a replica current (IRPL) that settles after every
-bias line and is compared with 0.97 of a reference copy (ICHK). It is
+bias line and is compared with 0.85 of a reference copy (ICHK), 4.3 sigma
+of their mismatch below their settled ratio at ss_cold. It is
 blanked for about 0.5 us by a poly and MIM delay after the reference core
 reports that it runs, so it never rises on a half-charged line. BP then
 settles as a Q = 1 biquad from rest, which takes about ln(50) 2Q/w0, 0.8 to

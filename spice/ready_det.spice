@@ -15,8 +15,9 @@ XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 * sinks of bias_ref; the six devices here give 1.6%.
 * Low-threshold PMOS at W/L 5, so ICHK and IRPL sit 0.58 V up at ss_cold, as
 * before: a standard-threshold diode put them at 0.15 V, with the ICHK sink
-* at the edge of saturation. L = 6 um and 2.25 times the former area halve
-* their threshold spread, and their gates still charge within the blanking.
+* at the edge of saturation. L = 6 um and 2.25 times the former area cut
+* their threshold spread by a third, and ICHK still settles 0.15 us after
+* release at ss_cold, inside the blanking.
 XMP1 ICHK ICHK VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMP2 DEC ICHK VDDG VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=25.5 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58  ; 0.85 ICHK
 

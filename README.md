@@ -15,7 +15,7 @@ Around the filter sit a beta-multiplier reference with a start-up branch, a casc
       |    |                 | IRPL                     |  |   |   |
       |    | ICHK    +-------v---------------+         HP  BP BPN  LP
       |    +-------->|       ready_det       |
-      |      RUN     | IRPL against 0.97 ICHK|   VIN1 VIN2 VIN3 VCM
+      |      RUN     | IRPL against 0.85 ICHK|   VIN1 VIN2 VIN3 VCM
       +------------->| blanked until RUN     |   into biquad
                      +-----------+-----------+
                                  |
@@ -106,7 +106,7 @@ The datasheet (doc/datasheet.rst) gives the characteristics with min, typical an
 
 A figure marked * misses a stretch row, which is printed and gates nothing.
 
-The LP offset's signed sigma is 5.0 mV over the 30 samples at tt, with a mean of -1.9 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings it is met since the cascode bias diode became a pair device and the VBN devices went to L = 0.9 um (the DDCC headroom crossing record in doc/attempts/). The z hold's PMOS half is a low-threshold device, so the hold clamps z at 1.62 V as well (the release kick crossing record), and the Miller capacitor is 1.15 pF with 10 kOhm, which keeps HP peaking under its row at the fast cold crossings (the HP peaking crossing record). The clamp costs wake time at ss_cold, where BP now settles at 1.76 us, over the stretch wake figure. The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.1% and Q within 3.7% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
+The LP offset's signed sigma is 5.0 mV over the 30 samples at tt, with a mean of -1.9 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. READY compares IRPL with 0.85 ICHK, 4.3 sigma of the ratio's mismatch below its settled value at ss_cold (the READY mismatch margin design note). In `signoff sim signoff/wakebiquad.toml wake wake_ready release --corner tt,ss_cold,ff_hot` at commit a59d325, READY rose after every release in each of 30 mismatch samples of the wake_ready bench at every corner, with a worst margin over the bias current of 0.29 us at ss_cold (project rows ready_mismatch_faults and ready_mismatch_after_bias, judged at ss_cold), and the wake bench gave READY 0.95, 1.29 and 0.70 us after release with margins of 0.32, 0.40 and 0.36 us at tt, ss_cold and ff_hot; the table's READY rows are from the run at 4d539df, before the change. The 300-sample run (`make ready-long`) is pending in the READY mismatch record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings it is met since the cascode bias diode became a pair device and the VBN devices went to L = 0.9 um (the DDCC headroom crossing record in doc/attempts/). The z hold's PMOS half is a low-threshold device, so the hold clamps z at 1.62 V as well (the release kick crossing record), and the Miller capacitor is 1.15 pF with 10 kOhm, which keeps HP peaking under its row at the fast cold crossings (the HP peaking crossing record). The clamp costs wake time at ss_cold, where BP now settles at 1.76 us, over the stretch wake figure. The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.1% and Q within 3.7% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
 
 ## Sign-off
 
@@ -122,6 +122,7 @@ The project needs `signoff`, the sign-off command installed with the kit, beside
 | `make datasheet-plots RUN=...` | redraws the datasheet's curves in doc/ from the last signoff run's bench outputs, naming that run |
 | `make crossings` | the shortest benches at the crossings of the corners, once and outside CI |
 | `make offset-long` | the offset bench with 300 mismatch samples at typical, outside CI |
+| `make ready-long` | the wake_ready bench with 300 mismatch samples at ss_cold, outside CI |
 | `.ci/run` | installs what it uses, prints the pending list and runs `make test` |
 
 Every target that runs a bench or a test first installs numpy, pytest and matplotlib from requirements.txt if they are missing. doc/datasheet_table.rst is generated by scripts/datasheet_table.py from a run's spec/values.csv.
