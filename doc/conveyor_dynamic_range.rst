@@ -19,8 +19,8 @@ standing source, and the follower's output impedance at 1 MHz (about
 340 Ohm) turns it into x noise. The rest is the pairs and the mirror (x
 noise) and the drivers and sources (z noise).
 
-The sources' gates now sit behind 600 kOhm and a 1.9 pF MIM to vddg
-(140 kHz). The sources' own gate capacitance is bootstrapped by their
+The sources' gates now sit behind 197 kOhm and a 1.9 pF MIM to vddg
+(430 kHz). The sources' own gate capacitance is bootstrapped by their
 degeneration and does not filter, so the MIM is needed. XMF shorts the
 resistor until PDB. The review of the first form of this change (case E1)
 showed that XMRN's 5.5 uA alone cannot discharge the MIM from vddg before

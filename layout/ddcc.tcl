@@ -7,18 +7,14 @@ set pins {}
 set gap 1.4
 
 # Channel tracks, the lower half for the NMOS row and the upper half for the PMOS row.
-# Nets that share a track hold separate stretches of it. Risers to the top lower track and
-# to the bottom upper track end 0.26 um apart, so the nets of those two tracks must not have
-# pins at the same x. pdh falls at PDB in every conveyor at once, so its lower track keeps
-# clear of VBN and its riser clear of Z, where the step would kick the integrators. VSS runs
-# between X and Z, whose coupling along the row raises LP at 10 fo.
+# Nets that share a track hold separate stretches of it.
 set lower {
-    {ZREF rq1 Y3 VBNC} {PD nbs p1 dx} {pdl tail1 rq2 sdx} {PDB VBN dz} {p2 sdz} {pref Y1} {pc1 Y2}
-    pc2 mir out X VSS Z p4 pbd {pdh tail2} p3 preff
+    {ZREF rq1 Y3 VBNC} {PD p1 dx} {pdl tail1 rq2 sdx} {PDB VBN dz} {pdh p2 sdz} {pref Y1} {pc1 Y2}
+    pc2 mir out X Z VSS p3 tail2 p4
 }
 set upper {
-    preff vddg pc2 pc1 pref pdh {PDB sbd} {pbd sm1} {pdl srp sm2} {PD ssx m2} {ZREF VBP ssz m1} {Z VBPC}
-    VDD X mir out
+    pc2 pc1 pref pdh {PDB sm1} {pdl srp sm2} {PD ssx m2} {ZREF VBP ssz m1} {Z VBPC}
+    VDD vddg X mir out
 }
 
 # PROCS
@@ -54,8 +50,8 @@ proc shift {dx dy} {
 }
 
 # Places a generated cell with its left edge at x and its channel-side edge at 0 or at
-# the top row's base, or with its top edge at top, and returns its centre and half sizes
-proc place {name model params x side {flip 0} {top ""}} {
+# the top row's base, and returns its centre and half sizes
+proc place {name model params x side {flip 0}} {
     global scale top_base row_top
     box 0 0 0 0
     magic::gencell sky130::$model $name {*}$params
@@ -64,20 +60,13 @@ proc place {name model params x side {flip 0} {top ""}} {
     lassign [instance list abutment $name] x1 y1 x2 y2
     set x1 [expr {$x1 * $scale}]; set x2 [expr {$x2 * $scale}]
     set y1 [expr {$y1 * $scale}]; set y2 [expr {$y2 * $scale}]
-    if {$top ne ""} {
-        set dy [expr {$top - $y2}]
-    } elseif {$side > 0} {
-        set dy [expr {-$y2}]
-    } else {
-        set dy [expr {$top_base - $y1}]
-    }
+    if {$side > 0} {set dy [expr {-$y2}]} else {set dy [expr {$top_base - $y1}]}
     shift [expr {$x - $x1}] $dy
     select clear
     set hw [expr {($x2 - $x1) / 2.0}]
     set hh [expr {($y2 - $y1) / 2.0}]
-    set cy [expr {$y1 + $dy + $hh}]
-    if {$side < 0} {set row_top [expr {max($row_top, $cy + $hh)}]}
-    return [list [expr {$x + $hw}] $cy $hw $hh]
+    if {$side < 0} {set row_top [expr {max($row_top, $top_base + 2 * $hh)}]}
+    return [list [expr {$x + $hw}] [expr {$y1 + $dy + $hh}] $hw $hh]
 }
 
 proc mos_params {model w l nf side} {
@@ -209,14 +198,6 @@ set x [mos xmnh sky130_fd_pr__nfet_01v8 $x 0.5 0.5 1 pdh PDB VSS]
 set x [mos xmko sky130_fd_pr__nfet_01v8 $x 1 0.5 1 out PD VSS]
 set x [mos xmzn sky130_fd_pr__nfet_01v8 $x 4 0.5 2 Z pdh ZREF]
 set x [mos xmrn sky130_fd_pr__nfet_01v8 $x 2 0.9 4 pref VBN VSS]
-
-# Gate filter, hold-time sink and switches
-set x [mos xmbs sky130_fd_pr__nfet_01v8 $x 2 0.9 20 nbs VBN VSS]
-set x [mos xmss sky130_fd_pr__nfet_01v8 $x 4 0.5 1 nbs pdh pref]
-set x [mos xmsd sky130_fd_pr__nfet_01v8 $x 4 0.5 1 pbd pdh pref]
-set x [mos xmf sky130_fd_pr__nfet_01v8 $x 1 0.5 1 pref pdh preff]
-set x [lindex [res xrf 0p35 $x 13.31 42 pref preff] 0]
-
 set x [mos xmt1 sky130_fd_pr__nfet_01v8 $x 2 0.9 20 tail1 VBN VSS]
 set x [mos xmq1 sky130_fd_pr__nfet_01v8_lvt $x 2.5 5 2 pc1 pc1 rq1]
 set x [lindex [res xrq1 0p35 $x 7.62 2 rq1 tail1] 0]
@@ -260,13 +241,11 @@ set x [mos xmb2 sky130_fd_pr__pfet_01v8_lvt $x 6 1.5 1 pc2 VBP vddg]
 set x [mos xmrp sky130_fd_pr__pfet_01v8 $x 16 2 1 pref pref srp]
 
 # X and Z standing sources
-set sx {X preff ssx}
-set sz {Z preff ssz}
+set sx {X pref ssx}
+set sz {Z pref ssz}
 set x [fingers xms sky130_fd_pr__pfet_01v8 $x 20 2 [list $sx $sz $sz $sx $sx $sz $sz $sx]]
-set x [mos xmbd sky130_fd_pr__pfet_01v8 $x 20 2 4 pbd pbd sbd]
 lappend wells [list $well_left $x]
 set x [expr {$x + 1.5}]
-set x [lindex [res xrbd 2p85 $x 17.54 2 vddg sbd -1] 0]
 set x [lindex [res xrsx 2p85 $x 17.54 2 vddg ssx -1] 0]
 set x [lindex [res xrsz 2p85 $x 17.54 2 vddg ssz -1] 0]
 set x [lindex [res xrrp 2p85 $x 23.11 8 vddg srp -1] 0]
@@ -293,27 +272,9 @@ square via3 $cc_x $ey 0.16
 set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set params w 24
 dict set params l 24
-lassign [place xcc sky130_fd_pr__cap_mim_m3_1 $params $x -1] cx cy hw hh
+place xcc sky130_fd_pr__cap_mim_m3_1 $params $x -1
 rect m4 [expr {$cc_x - 0.3}] [expr {$ey - 0.3}] [expr {$x + 1.0}] [expr {$ey + 0.3}]
 pin X [expr {$x + 5.0}] [expr {$top_base + 0.4}] -1 0
-set x [expr {$cx + $hw + 1.5 + $gap}]  ;# the bottom plate's via column juts 1.46 um past the abutment box
-
-# Gate filter MIM
-# It hangs from the row's top into the channel, where every upper track but vddg and
-# preff ends to its left. preff reaches the top plate on metal4 from below, 1.2 um
-# clear of the bottom plate.
-set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set params w 30
-dict set params l 30
-lassign [place xcf sky130_fd_pr__cap_mim_m3_1 $params $x -1 0 $row_top] cx cy hw hh
-set bottom [expr {$cy - $hh}]
-pin vddg [expr {$x + 2.0}] [expr {$bottom + 0.4}] -1 0
-set px [expr {$x + 4.0}]
-set py [expr {$bottom - 1.6}]
-pin preff $px $py -1 0
-square m3 $px $py 0.3
-square via3 $px $py 0.16
-rect m4 [expr {$px - 0.3}] [expr {$py - 0.3}] [expr {$px + 0.3}] [expr {$bottom + 1.0}]
 
 # Wells
 foreach well $wells {

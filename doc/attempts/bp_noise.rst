@@ -156,7 +156,12 @@ devices, 85 C and 1.62 V. On the schematic, with the MIM at 32 um (it is
 built at 30 um, 1.9 pF, the generator's largest plate), this gives 146, 179 and 209
 uVrms, BP settled 1.60 us after release at ss_cold as without the filter,
 and a release kick of 3.6, 4.8 and 6.9 mV at ss_cold, tt and ff_hot (2.1,
-1.6 and 4.9 mV without it). The drawn figures are in the datasheet.
+1.6 and 4.9 mV without it). On the drawn core the 600 kOhm left the supply
+current about 4% high after PDB, falling back with the filter's 1.1 us time
+constant, and ready_after_bias fell to -0.01 us at ff_hot (note on READY
+before the source gate filter settles). The resistor is therefore 197 kOhm
+(430 kHz, 0.37 us), which the model rates at the same noise within 0.1%.
+The drawn figures are in the datasheet.
 
 Analysis
 --------
