@@ -5,8 +5,8 @@ The macro's dynamic range is the 1% THD amplitude in rms over the integrated
 BP noise. On the drawn core at 56b587d it was 51 to 53 dB: 194 to 267 uVrms of
 noise by the model and 1% THD near 245, 320 and 270 mVpp at ss_cold, tt and
 ff_hot. The aims were 135 uVrms at every corner and 1% THD at 300 mVpp or
-more, within 1.2 mA at tt. The built conveyor takes about a fifth off the
-noise and a little off the headroom shortfall, and meets neither aim. What
+more, within 1.2 mA at tt. The built conveyor takes a little off the
+headroom shortfall and meets neither aim. What
 was learned, what was tried and why each attempt stopped are in the BP
 noise record and the headroom and 300 mVpp THD record in doc/attempts/.
 
@@ -19,21 +19,18 @@ standing source, and the follower's output impedance at 1 MHz (about
 340 Ohm) turns it into x noise. The rest is the pairs and the mirror (x
 noise) and the drivers and sources (z noise).
 
-The sources' gates now sit behind 197 kOhm and a 1.9 pF MIM to vddg
-(430 kHz). The sources' own gate capacitance is bootstrapped by their
-degeneration and does not filter, so the MIM is needed. XMF shorts the
-resistor until PDB. The review of the first form of this change (case E1)
-showed that XMRN's 5.5 uA alone cannot discharge the MIM from vddg before
-PDB at ss_cold, which the schematic confirmed (BP settled 5.4 us after
-release). So until PDB a diode of a source's size with 4 kOhm and a sink of
-five VBN units join pref through switches on pdh. The node then charges six
-times faster, at the same current density, and sits at its final voltage
-when they let go. After PDB the node carries no DC current and adds no
-offset, and the switches' charge lands on both sources alike.
-
-On the schematic the model gives 146, 179 and 209 uVrms at ss_cold, tt and
-ff_hot, from 182, 219 and 252, with the release kick at 3.6, 4.8 and 6.9 mV
-and BP settled 1.60 us after release at ss_cold as before.
+A low-pass on the sources' gates (a resistor and a MIM to vddg, shorted
+until PDB) takes the reference chain out. The sources' own gate capacitance
+is bootstrapped by their degeneration and does not filter, so the MIM is
+needed. The review of this note (case E1) showed that XMRN's current alone
+cannot discharge the MIM before PDB at ss_cold, which the schematic
+confirmed, and a charge path through the hold (a diode of a source's size
+and a sink of five VBN units on pdh switches) mended that on the schematic:
+146, 179 and 209 uVrms, with the release as before. On the drawn core,
+though, the supply current came out of the hold 2.5 to 4% high, and READY's
+own switching then crossed the 5% band, so ready_after_bias fell to
+-0.01 us at ff_hot. The filter is therefore not built (note on READY before
+the source gate filter settles).
 
 The other levers were tried and are recorded:
 
@@ -71,8 +68,8 @@ would).
 Layout
 ------
 
-ddcc is redrawn with the filter and the new cascode bias, and its x and z
-drivers, x and z standing sources and mirror are now common centroid
+ddcc is redrawn with the new cascode bias, and its x and z drivers, x and z
+standing sources and mirror are now common centroid
 (A B B A A B B A), as the input quad is (Layout record in doc/).
 
 Predicted figures
@@ -80,8 +77,7 @@ Predicted figures
 
 From the schematic of the built conveyor (`signoff sim
 signoff/wakebiquad.toml ac thd ddcc_loop model supply release noise
---schematic` and offset with 30 samples at tt, 2026-12-25), beside the
-schematic of 56b587d run the same way:
+--schematic`, 2026-12-25), beside the schematic of 56b587d run the same way:
 
 .. list-table::
    :header-rows: 1
@@ -91,25 +87,19 @@ schematic of 56b587d run the same way:
      - Built
    * - BP noise by the model at ff_hot (uVrms)
      - 248
-     - 209
+     - 252
    * - 1% THD amplitude at ss_cold, from THD at 300 mVpp (mVpp)
      - 222
-     - 216
+     - 217
    * - Least Vds - Vdsat at VCM plus and minus 0.175 V, ss_cold (mV)
      - -28.5
      - -21.7
-   * - LP offset, signed sigma over 30 samples at tt (mV)
-     - 5.0, drawn core
-     - 6.4
    * - Active supply current at tt (mA)
      - 0.69
      - 0.69
 
-The offset sample set differs from the former one, since new devices shift
-the fixed seeds' draws. With the source gates moved back to pref in a copy
-(the same devices, so the same draws), the first six samples gave the same
-offsets within 0.02 mV, so the filter adds none. The table above predicts
-5.3 to 5.7 mV, and the 300-sample run on the drawn core settles it.
+The LP offset over 30 samples on the drawn core is in the datasheet, and
+the table below predicts a signed sigma of 5.3 to 5.7 mV.
 
 LP offset sensitivity
 ---------------------
@@ -150,5 +140,5 @@ three conveyors' shares as equal and adds the class's devices in power.
 
 The devices give 5.3 mV. The degeneration resistors' mismatch, left out of
 the table, adds about 0.5 to 0.6 mV each for the four x and z resistors by
-hand (case E5), for about 5.7 mV in all. Neither the filter nor the
-cascode bias change enters. The 30-sample offset run gives the measured figure (datasheet).
+hand (case E5), for about 5.7 mV in all. The cascode bias change does not
+enter. The 30-sample offset run gives the measured figure (datasheet).

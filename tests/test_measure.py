@@ -277,14 +277,14 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_read_raw_gives_each_vector():
-    raw = measure.read_raw(CASES / "noise_parts.raw")
+    raw = measure.read_raw(CASES / "noise_parts_raw.txt")
     assert list(raw["frequency"]) == [1e4, 1e5, 1e6]
     assert raw["onoise_spectrum"][2] == pytest.approx(2.5e-9)
     assert raw["onoise_r.xd.xrm1.rbody"][0] == pytest.approx(4e-9)
 
 
 def test_read_raw_refuses_a_short_file(tmp_path):
-    text = (CASES / "noise_parts.raw").read_text().splitlines()
+    text = (CASES / "noise_parts_raw.txt").read_text().splitlines()
     path = tmp_path / "short.raw"
     path.write_text("\n".join(text[:-3]) + "\n")
     with pytest.raises(MeasureError, match="values"):
@@ -292,7 +292,7 @@ def test_read_raw_refuses_a_short_file(tmp_path):
 
 
 def test_read_raw_refuses_a_garbled_value(tmp_path):
-    text = (CASES / "noise_parts.raw").read_text().replace("2.5000000000000001e-09", "2.5e-0x")
+    text = (CASES / "noise_parts_raw.txt").read_text().replace("2.5000000000000001e-09", "2.5e-0x")
     path = tmp_path / "garbled.raw"
     path.write_text(text)
     with pytest.raises(MeasureError):
@@ -300,7 +300,7 @@ def test_read_raw_refuses_a_garbled_value(tmp_path):
 
 
 def test_read_raw_refuses_a_missing_header(tmp_path):
-    text = (CASES / "noise_parts.raw").read_text().replace("No. Points: 3\n", "")
+    text = (CASES / "noise_parts_raw.txt").read_text().replace("No. Points: 3\n", "")
     path = tmp_path / "headless.raw"
     path.write_text(text)
     with pytest.raises(MeasureError, match="count"):

@@ -155,7 +155,7 @@ def test_noise_outside_the_band_fails():
 # NOISE BY DEVICE CLASS
 
 def test_device_noise_sums_each_device_once():
-    raw = measure.read_raw(Path(__file__).parent / "cases" / "noise_parts.raw")
+    raw = measure.read_raw(Path(__file__).parent / "cases" / "noise_parts_raw.txt")
     parts = model.device_noise(raw)
     assert set(parts) == {("xd", "xm1"), ("xd", "xrm1")}
     assert parts[("xd", "xm1")][2] == pytest.approx(1.5e-9 ** 2)

@@ -147,21 +147,19 @@ compared with that schematic.
 Kept
 ----
 
-The source-gate filter with a charge path through the hold. Until PDB, a
-diode of a source's size with 4 kOhm and a sink of five VBN units join pref
-through switches on pdh, so the node charges six times faster and sits at
-its final voltage when they let go. The sources stay at 4 kOhm, since by a
-hand estimate 6 kOhm would leave them 0.1 V of Vsd at the crossing of ff
-devices, 85 C and 1.62 V. On the schematic, with the MIM at 32 um (it is
-built at 30 um, 1.9 pF, the generator's largest plate), this gives 146, 179 and 209
-uVrms, BP settled 1.60 us after release at ss_cold as without the filter,
-and a release kick of 3.6, 4.8 and 6.9 mV at ss_cold, tt and ff_hot (2.1,
-1.6 and 4.9 mV without it). On the drawn core the 600 kOhm left the supply
-current about 4% high after PDB, falling back with the filter's 1.1 us time
-constant, and ready_after_bias fell to -0.01 us at ff_hot (note on READY
-before the source gate filter settles). The resistor is therefore 197 kOhm
-(430 kHz, 0.37 us), which the model rates at the same noise within 0.1%.
-The drawn figures are in the datasheet.
+None of the four. The source-gate filter was carried furthest. With a
+charge path through the hold (until PDB, a diode of a source's size with
+4 kOhm and a sink of five VBN units join pref through switches on pdh, so
+the node charges six times faster at its final voltage), the schematic gave
+146, 179 and 209 uVrms, BP settled 1.60 us after release at ss_cold as
+without the filter, and a release kick of 3.6, 4.8 and 6.9 mV. Drawn, it
+gave 214 uVrms at ff_hot, but the supply current came out of the hold 2.5 to
+4% high, and READY's own switching then crossed the 5% band, so
+ready_after_bias fell to -0.01 us at ff_hot with 600 or 197 kOhm (note on
+READY before the source gate filter settles). It is not built, and the
+built conveyor carries only the cascode bias change of the headroom record.
+On the drawn core the model gives 197, 241 and 271 uVrms at ss_cold, tt and
+ff_hot (bench model at ba6af6c).
 
 Analysis
 --------
@@ -176,5 +174,6 @@ and their drop is bounded by headroom at ff_hot, where the bias current is
 1.7 times typical, while more driver degeneration lowers the second stage's
 gm and costs LP stop-band rejection. The 135 uVrms target therefore waits
 for the compensation that z does not copy (the exact-Q work in the plan's
-order), which lifts both limits. The row stays in signoff/pending with the
-figure of the built design.
+order), which lifts both limits, and the reference chain's share for a
+filter that leaves the hold at its final value on the drawn core. The row
+stays in signoff/pending with the figure of the built design.

@@ -23,3 +23,7 @@ preff now takes the bottom upper track and vddg the one above it, and the
 top lower track is preff's own. Every riser to those two tracks then
 belongs to preff, so both decks pass. The rule is kept beside the track
 lists in the script.
+
+The gate filter was later left out of the conveyor (note on READY before
+the source gate filter settles), and with it the drawing that this note
+describes.

@@ -25,3 +25,7 @@ and sits at the same current density, so it is at its final voltage when
 the switches let go. On the schematic BP settles 1.60 us after release at
 ss_cold, as without the filter, and the kick is 3.4 to 6.9 mV over the
 corners.
+
+The gate filter was later left out of the conveyor (note on READY before
+the source gate filter settles), and with it the drawing that this note
+describes.

@@ -23,6 +23,6 @@ first sat 0.5 um below its plate and failed the same rule (capm.11 in Magic,
 
 The gate filter was later left out of the conveyor, since it broke the
 release (BP noise record in doc/attempts/), and the wider gap went with it.
-The filter is back, with its hold-time charge path, and XCF, now 30 um, again
-follows the Miller MIM at the end of the PMOS row, so the script keeps the
-extra 1.5 um there once more.
+The filter came back once more, with a charge path, and was left out again
+for the supply current it held up after PDB on the drawn core (note on READY
+before the source gate filter settles), so the row ends at the Miller MIM.

@@ -28,3 +28,7 @@ stands between those of Z and pdh, because pdh's riser next to Z's cost
 another 1.1 mV. With bias_dist from its schematic the kick at ff_hot fell to
 8.9 mV, and the drawn-core figures are in the Layout record. The coupling of
 nbs to VBN inside XMBS is left as drawn.
+
+The gate filter was later left out of the conveyor (note on READY before
+the source gate filter settles), and with it the drawing that this note
+describes.

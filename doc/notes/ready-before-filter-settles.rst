@@ -22,7 +22,10 @@ since the crossing moved with it.
 Fix
 ---
 
-XRF is 197 kOhm (0.37 us with the 1.9 pF), so the tail has died away before
-READY at every corner. The corner moves from 140 to 430 kHz, and the model's
-BP noise at ff_hot stays within 0.1% (213.7 against 213.5 uVrms, bench model
-on the drawn core).
+XRF at 197 kOhm (0.37 us with the 1.9 pF) brought the tail down to about
+2.5% at READY, but READY's own switching still lifted the smoothed supply
+current to 5.7% for one step, and the margin stayed at -0.01 us at ff_hot
+(wake bench on the drawn core, 2026-12-25). The source gate filter is
+therefore left out of the conveyor, and ready_after_bias is met as before.
+A filter that comes out of the hold at its final value on the drawn core
+would need its own trim of the charge path, which is not built.

@@ -22,3 +22,7 @@ VSS now runs between the X and Z tracks, and p4, which starts only at the
 input quad, stands between Z and pbd. LP at 10 fo came back to -30.2 and -30.0 dB at
 ss_cold and ff_hot in the same bench. The out, mir and X couplings, which
 set the rest and which the compensation was sized with, are as drawn.
+
+The gate filter was later left out of the conveyor (note on READY before
+the source gate filter settles), and with it the drawing that this note
+describes.
