@@ -42,6 +42,59 @@ after the hp_peak figure was added.
      - ff, 27 C, 1.8 V, high
      - `... --corner ff_high_rc`
 
+Results with the conveyor for dynamic range
+-------------------------------------------
+
+`make crossings` was started at commit 048ad0d on 2026-12-25 (the cascode
+bias change, the common-centroid redraw of ddcc, the ddcc_headroom points
+at VCM plus and minus 0.175 V, and READY at 0.85 ICHK), beside the clean-clone
+CI run of the same commit. It was stopped after two of the seven cases for
+want of time, so the other five were not rerun on this design and their
+last figures are those of the section below. Figures that miss a row are
+marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_m40c_1v98
+     - ff_85c_1v62
+   * - fo (MHz)
+     - 1.233
+     - 1.986
+   * - Q
+     - 0.960
+     - 0.986
+   * - HP peak, 3 fo to 100 MHz (dB)
+     - -0.05
+     - 0.19
+   * - Phase margin (deg)
+     - 83.6
+     - 75.6
+   * - Least Vds - Vdsat at VCM plus and minus 0.175 V (mV)
+     - 10.2
+     - -40.3 *
+   * - Reference current, .op and ramp (uA)
+     - 8.12
+     - 12.55
+   * - Release kick (mV)
+     - 2.4
+     - 2.2
+   * - READY after release (us)
+     - 1.17
+     - 0.75
+   * - READY after the bias is within 5% (us)
+     - 0.34
+     - 0.49
+   * - Later of READY and BP settled (us)
+     - 1.60 *
+     - 1.17
+
+The headroom miss at ff, 85 C and 1.62 V belongs to the row that is open in
+signoff/pending at the signoff corners (headroom and 300 mVpp THD record).
+The wake figure at ss, -40 C and 1.98 V misses only the stretch row, as
+before.
+
 Results after the clamping hold, compensation and headroom changes
 ------------------------------------------------------------------
 

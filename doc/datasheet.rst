@@ -137,8 +137,8 @@ y input of a biased conveyor of the same design and 30 fF.
 .. include:: datasheet_table.rst
 
 The table and the curves below come from `signoff run
-signoff/wakebiquad.toml` at commit 4d539df (2026-12-25), the run that the
-pictures name. The LP offset is the worst of the 30
+signoff/wakebiquad.toml` at commit 56e61a2 (2026-12-25), in the clean-clone
+CI run, the run that the pictures name. The LP offset is the worst of the 30
 fixed-seed mismatch samples at tt, and the reference current is the least of
 the .op and the 20 us supply ramp at each corner.
 
@@ -269,15 +269,29 @@ Noise
 
 ngspice gives noise only by .noise, so every noise figure here is a .noise
 estimate. The .noise of the whole macro (bench noise, VIN1 to BP) gives
-254 uVrms from 10 kHz to 10 MHz at tt. The model's estimate, which
+260 uVrms from 10 kHz to 10 MHz at tt. The model's estimate, which
 propagates one conveyor's .noise densities and the resistors' thermal noise
-through the node equations, gives 237, 194 and 267 uVrms at tt, ss_cold
+through the node equations, gives 241, 197 and 271 uVrms at tt, ss_cold
 and ff_hot. It misses the stretch limit of 150 uVrms at every corner. At tt
-the model puts 223 uVrms in the conveyors' own x noise (45 nV per root Hz
-referred to y at 1 MHz), 70 uVrms in the z stages' own current noise
-(3.6 pA per root Hz) and 36 uVrms in the four resistors.
-The input stage and the x loop, not the z stage, set the noise, so a lower
-figure needs more input-pair gm or a lower pair and mirror noise.
+the model puts 228 uVrms in the conveyors' own x noise (46 nV per root Hz
+referred to y at 1 MHz), 70 uVrms in the z stages' own current noise and
+36 uVrms in the four resistors.
+
+The model also splits the noise by device class (class_* figures of bench
+model). Of the x noise referred to y at tt, 27 nV per root Hz comes from
+the reference core and 10 from bias_dist, both through the x standing
+source, 30 from the input pairs, 15 from the mirror's degeneration and 9
+from the mirror devices. The BP noise record in doc/attempts/ gives the
+split and the four attempts to lower it.
+
+Dynamic range
+-------------
+
+The dynamic range is the amplitude at which BP THD reaches 1%, in rms, over
+the model's BP noise. `make dynamic-range` sweeps the tone from 150 to
+500 mVpp at each corner and writes the table below.
+
+.. include:: datasheet_dynamic_range.rst
 
 Wake-up
 -------
@@ -299,19 +313,21 @@ reports that it runs, so it never rises on a half-charged line. BP then
 settles as a Q = 1 biquad from rest, which takes about ln(50) 2Q/w0, 0.8 to
 1.0 us over the corners.
 
-In the same run READY rises 1.03, 1.46 and 0.75 us after release at tt,
+In the same run READY rises 0.95, 1.29 and 0.70 us after release at tt,
 ss_cold and ff_hot, BP is settled within 2% after 1.22, 1.76 and 1.17 us,
-and READY follows the bias current's settling by 0.42 us or more. At
+and READY follows the bias current's settling by 0.32 us or more. Over 30
+mismatch samples at ss_cold (bench wake_ready) READY rises after every
+release and follows the bias by 0.28 us or more. At
 ss_cold the hold clamps z until PDB rises at 0.57 us, and BP then needs
 about 1.2 us from rest at its 1.24 MHz. wake_ctrl, run as RTL inside the macro (bench wake_cosim), sees ready
-27 to 49 clock cycles after wake.
+25 to 44 clock cycles after wake.
 
 Power-down
 ----------
 
 With PD high every conveyor header, the reference core and the bias lines
 are off and clamped to a rail, the x outputs sit at VCM through R2 to R4,
-and A and LP are held at VCM. The supply current is 6.7 nA at ff_hot. A PD
+and A and LP are held at VCM. The supply current is 6.3 nA at ff_hot. A PD
 pulse must last at least 50 ns: a shorter one does not fully reset the
 fast-charge and hold delays, so the next wake-up is less quiet. READY is low
 at every release (project row ready_every_wake), and a power-down raised
@@ -332,12 +348,15 @@ Notes on use
   (ff at -40 C and ss at 85 C with the matching passive corners). The
   switched resistor bank for programmable fo is their fix and is not built.
 
-Every row of the specification is met at the three corners in that
-run. Two stretch rows are missed: bp_noise (267 uVrms at worst against
+Every row of the specification is met at the three corners in that run.
+Two stretch rows are missed: bp_noise (271 uVrms at worst against
 150 uVrms, a .noise estimate by the model) and the stretch wake-up of
-1.5 us (1.76 us at ss_cold, where the z hold now clamps, see Wake-up). The crossings of the corners, run
-outside CI with `make crossings`, are recorded in the Crossings record in
-doc/, and their misses stand in signoff/pending.
+1.5 us (1.76 us at ss_cold, where the z hold clamps, see Wake-up). Two
+project rows stand open in signoff/pending: BP THD at 300 mVpp (1.96% at
+ss_cold) and the conveyor's headroom with y at VCM plus and minus 0.175 V
+(-55 mV at ff_hot). The crossings of the corners, run outside CI with `make
+crossings`, are recorded in the Crossings record in doc/, and their misses
+stand in signoff/pending.
 
 Layout
 ------

@@ -364,9 +364,10 @@ built yet, the row says which part will carry it.
        are nearly off at PDB and relax with a 1.5 us time constant.
      - Blocks wake_bp and ready_after_bias
      - Confirmed on the schematic (BP settled at 5.4 us, READY 2.6 us early,
-       kick 28 mV at ss_cold). Until PDB a diode and a sink at five times the
-       reference's size join pref, so the node charges six times faster at
-       its final voltage.
+       kick 28 mV at ss_cold). A charge path through the hold mended it on
+       the schematic, but drawn the supply current left the hold 2.5 to 4%
+       high and ready_after_bias fell to -0.01 us at ff_hot, so the filter
+       is not built (note on READY before the source gate filter settles).
      - release and wake at every corner (BP noise record).
    * - E2
      - With 6 kOhm sources at ff devices, 85 C and 1.62 V, the sources keep
@@ -385,9 +386,9 @@ built yet, the row says which part will carry it.
        the filter and degeneration changes, eating the 200 mVpp row's
        amplitude margin.
      - Risks thd
-     - The degeneration change is not built. With the filter and the cascode
-       bias change THD stays within a few hundredths of a percent of its
-       former figures.
+     - Neither the degeneration change nor the filter is built. With the
+       cascode bias change THD stays within a few hundredths of a percent of
+       its former figures.
      - thd at every corner on the drawn core.
    * - E5
      - The offset table left out the degeneration resistors' mismatch.

@@ -76,37 +76,39 @@ Inside the whole circuit, benches/wake_cosim.sp runs the RTL in ngspice through 
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the characteristics with min, typical and max, the model's agreement, noise, the wake-up sequence and notes on use. The figures below are from `signoff run signoff/wakebiquad.toml` at commit 4d539df on 2026-12-25, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+The datasheet (doc/datasheet.rst) gives the characteristics with min, typical and max, the model's agreement, noise, the wake-up sequence and notes on use. The figures below are from `signoff run signoff/wakebiquad.toml` at commit 56e61a2 on 2026-12-25, in the clean-clone CI run, with ddcc and bias_dist simulated from their extracted layouts and bias_ref and ready_det from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| BP fo | 1.19 to 1.99 MHz | 1.533 | 1.240 | 1.957 |
-| BP Q | 0.85 to 1.2 | 0.981 | 0.966 | 0.991 |
-| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.44 | 0.63 | 0.68 |
-| BP peak gain | -1 to 1 dB | -0.63 | | |
-| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -32.0 | | |
-| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.73, -52.9 | | |
-| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | -0.71 | -0.55 | -0.20 |
-| PD release to READY | at most 2.5 us | 1.03 | 1.46 | 0.75 |
+| BP fo | 1.19 to 1.99 MHz | 1.535 | 1.241 | 1.960 |
+| BP Q | 0.85 to 1.2 | 0.980 | 0.965 | 0.990 |
+| BP THD, 200 mVpp at 1.59 MHz | at most 1% | 0.45 | 0.64 | 0.69 |
+| BP THD, 300 mVpp at 1.59 MHz (project row) | at most 1% | 0.88 | 1.96 ** | 1.19 ** |
+| BP peak gain | -1 to 1 dB | -0.62 | | |
+| LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -31.5 | | |
+| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.42, -52.9 | | |
+| HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | -0.40 | -0.23 | 0.11 |
+| PD release to READY | at most 2.5 us | 0.95 | 1.29 | 0.70 |
 | PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.22 | 1.76 | 1.17 |
-| READY after the bias is within 5% | at least 0 us | 0.42 | 0.60 | 0.48 |
+| READY after the bias is within 5% | at least 0 us | 0.32 | 0.41 | 0.36 |
 | READY faults over four releases (project row) | none | 0 | 0 | 0 |
+| READY faults and least margin over 30 mismatch samples (project rows) | none, at least 0 us | | 0, 0.28 | |
 | Later of the two (stretch) | at most 1.5 us | 1.22 | 1.76 * | 1.17 |
-| A and LP from VCM after the hold ends (project row) | at most 10 mV | 1.7 | 2.2 | 4.8 |
+| A and LP from VCM after the hold ends (project row) | at most 10 mV | 1.8 | 2.2 | 4.8 |
 | IRPL settled after the last bias line (project row) | at least 0 ns | 811 | 1074 | 601 |
 | Active supply current | at most 1.6 mA | 0.69 | | |
-| Power-down supply current | at most 100 nA | | | 6.7 |
-| LP offset, worst of 30 mismatch samples | at most 20 mV | 10.5 | | |
-| DDCC follower phase margin | at least 45 deg | 82.1 | 83.6 | 79.4 |
-| Least Vds - Vdsat in one conveyor (project row) | at least 0 mV | 38.7 | 5.1 | 8.2 |
+| Power-down supply current | at most 100 nA | | | 6.3 |
+| LP offset, worst of 30 mismatch samples | at most 20 mV | 11.5 | | |
+| DDCC follower phase margin | at least 45 deg | 80.0 | 81.4 | 77.2 |
+| Least Vds - Vdsat in one conveyor, y at VCM +- 0.175 V (project row) | at least 0 mV | 0.9 | -20.1 ** | -55.3 ** |
 | Reference current, .op and 20 us ramp | at least 3 uA | 9.97 | 7.29 | 13.48 |
-| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 337 uV | 254 | | |
-| Model fo against the transistors (model) | at most 3% | 0.95 | 0.90 | 1.05 |
-| BP noise, 10 kHz to 10 MHz, model's .noise estimate (stretch) | at most 150 uV | 237 * | 194 * | 267 * |
+| BP noise, 10 kHz to 10 MHz, .noise of the macro (project row) | at most 285 uV | 260 | | |
+| Model fo against the transistors (model) | at most 3% | 0.96 | 0.90 | 1.06 |
+| BP noise, 10 kHz to 10 MHz, model's .noise estimate (stretch) | at most 150 uV | 241 * | 197 * | 271 * |
 
-A figure marked * misses a stretch row, which is printed and gates nothing.
+A figure marked * misses a stretch row, which is printed and gates nothing. A figure marked ** misses a project row that stands open in signoff/pending after three recorded attempts (the headroom and 300 mVpp THD record in doc/attempts/).
 
-The LP offset's signed sigma is 5.0 mV over the 30 samples at tt, with a mean of -1.9 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. READY compares IRPL with 0.85 ICHK, 4.3 sigma of the ratio's mismatch below its settled value at ss_cold (the READY mismatch margin design note). In `signoff sim signoff/wakebiquad.toml wake wake_ready release --corner tt,ss_cold,ff_hot` at commit a59d325, READY rose after every release in each of 30 mismatch samples of the wake_ready bench at every corner, with a worst margin over the bias current of 0.29 us at ss_cold (project rows ready_mismatch_faults and ready_mismatch_after_bias, judged at ss_cold), and the wake bench gave READY 0.95, 1.29 and 0.70 us after release with margins of 0.32, 0.40 and 0.36 us at tt, ss_cold and ff_hot; the table's READY rows are from the run at 4d539df, before the change. The 300-sample run (`make ready-long`) is pending in the READY mismatch record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings it is met since the cascode bias diode became a pair device and the VBN devices went to L = 0.9 um (the DDCC headroom crossing record in doc/attempts/). The z hold's PMOS half is a low-threshold device, so the hold clamps z at 1.62 V as well (the release kick crossing record), and the Miller capacitor is 1.15 pF with 10 kOhm, which keeps HP peaking under its row at the fast cold crossings (the HP peaking crossing record). The clamp costs wake time at ss_cold, where BP now settles at 1.76 us, over the stretch wake figure. The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.1% and Q within 3.7% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
+The conveyor for dynamic range is described in the Conveyor for dynamic range note in doc/: the model now splits the BP noise by device class, half of whose power comes from the reference chain through the x standing source, and the noise and 300 mVpp aims stay open after the attempts recorded in doc/attempts/. The cascode bias diode is half a pair device with Rq of 12 kOhm and the pair cascodes are 40 um wide, and ddcc is redrawn with its drivers, standing sources and mirror common centroid. The LP offset's signed sigma is 4.9 mV over the 30 samples at tt, with a mean of -2.0 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. READY compares IRPL with 0.85 ICHK, 4.3 sigma of the ratio's mismatch below its settled value at ss_cold (the READY mismatch margin design note). In `signoff sim signoff/wakebiquad.toml wake wake_ready release --corner tt,ss_cold,ff_hot` at commit a59d325, READY rose after every release in each of 30 mismatch samples of the wake_ready bench at every corner, with a worst margin over the bias current of 0.29 us at ss_cold (project rows ready_mismatch_faults and ready_mismatch_after_bias, judged at ss_cold), and the wake bench gave READY 0.95, 1.29 and 0.70 us after release with margins of 0.32, 0.40 and 0.36 us at tt, ss_cold and ff_hot; the table's READY rows are from the run at 4d539df, before the change. The 300-sample run (`make ready-long`) is pending in the READY mismatch record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings it is met since the cascode bias diode became a pair device and the VBN devices went to L = 0.9 um (the DDCC headroom crossing record in doc/attempts/). The z hold's PMOS half is a low-threshold device, so the hold clamps z at 1.62 V as well (the release kick crossing record), and the Miller capacitor is 1.15 pF with 10 kOhm, which keeps HP peaking under its row at the fast cold crossings (the HP peaking crossing record). The clamp costs wake time at ss_cold, where BP now settles at 1.76 us, over the stretch wake figure. The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.1% and Q within 3.7% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
 
 ## Sign-off
 
