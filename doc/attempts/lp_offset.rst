@@ -187,3 +187,14 @@ and worst samples of 12.24, 10.00 and 16.12 mV at tt, ss_cold and ff_hot
 (`signoff run signoff/wakebiquad.toml` for tt and `signoff sim
 signoff/wakebiquad.toml offset --corner ss_cold,ff_hot`, 2026-12-25). The
 mean at ff_hot is the drawn conveyor's own systematic offset there.
+
+Conveyor for dynamic range
+--------------------------
+
+With the cascode bias change and the common-centroid redraw, the signoff
+run at 56e61a2 gives a signed sigma of 4.9 mV over the 30 samples at tt on
+the drawn core, with a mean of -2.0 mV and a worst of 11.5 mV. `make
+offset-long` was started at ca00690 on 2026-12-25 and stopped after 42 of
+its 300 samples for want of time: over those 42 the signed sigma is 4.5 mV,
+the mean -1.5 mV and the worst 11.5 mV. The 300-sample figure for this
+conveyor is not yet measured.
