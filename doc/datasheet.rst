@@ -293,6 +293,11 @@ the model's BP noise. `make dynamic-range` sweeps the tone from 150 to
 
 .. include:: datasheet_dynamic_range.rst
 
+The run, on the drawn core at 56e61a2, gives 50.8 to 53.4 dB, against the
+aim of 58 dB, which needs 1% THD at 300 mVpp or more and 135 uVrms at every
+corner. ff_hot sets the figure, with the most noise and the tail's headroom
+limiting THD.
+
 Wake-up
 -------
 
