@@ -108,7 +108,7 @@ The datasheet (doc/datasheet.rst) gives the characteristics with min, typical an
 
 A figure marked * misses a stretch row, which is printed and gates nothing. A figure marked ** misses a project row that stands open in signoff/pending after three recorded attempts (the headroom and 300 mVpp THD record in doc/attempts/).
 
-The conveyor for dynamic range is described in the Conveyor for dynamic range note in doc/: the model now splits the BP noise by device class, half of whose power comes from the reference chain through the x standing source, and the noise and 300 mVpp aims stay open after the attempts recorded in doc/attempts/. The cascode bias diode is half a pair device with Rq of 12 kOhm and the pair cascodes are 40 um wide, and ddcc is redrawn with its drivers, standing sources and mirror common centroid. The LP offset's signed sigma is 4.9 mV over the 30 samples at tt, with a mean of -2.0 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. READY compares IRPL with 0.85 ICHK, 4.3 sigma of the ratio's mismatch below its settled value at ss_cold (the READY mismatch margin design note). In `signoff sim signoff/wakebiquad.toml wake wake_ready release --corner tt,ss_cold,ff_hot` at commit a59d325, READY rose after every release in each of 30 mismatch samples of the wake_ready bench at every corner, with a worst margin over the bias current of 0.29 us at ss_cold (project rows ready_mismatch_faults and ready_mismatch_after_bias, judged at ss_cold), and the wake bench gave READY 0.95, 1.29 and 0.70 us after release with margins of 0.32, 0.40 and 0.36 us at tt, ss_cold and ff_hot; the table's READY rows are from the run at 4d539df, before the change. The 300-sample run (`make ready-long`) is pending in the READY mismatch record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings it is met since the cascode bias diode became a pair device and the VBN devices went to L = 0.9 um (the DDCC headroom crossing record in doc/attempts/). The z hold's PMOS half is a low-threshold device, so the hold clamps z at 1.62 V as well (the release kick crossing record), and the Miller capacitor is 1.15 pF with 10 kOhm, which keeps HP peaking under its row at the fast cold crossings (the HP peaking crossing record). The clamp costs wake time at ss_cold, where BP now settles at 1.76 us, over the stretch wake figure. The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.1% and Q within 3.7% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
+The conveyor for dynamic range is described in the Conveyor for dynamic range note in doc/: the model now splits the BP noise by device class, half of whose power comes from the reference chain through the x standing source, and the noise and 300 mVpp aims stay open after the attempts recorded in doc/attempts/. The cascode bias diode is half a pair device with Rq of 12 kOhm and the pair cascodes are 40 um wide, and ddcc is redrawn with its drivers, standing sources and mirror common centroid. The dynamic range, the 1% THD amplitude in rms over the model's BP noise, is 53.4, 52.7 and 50.8 dB at tt, ss_cold and ff_hot (`make dynamic-range` on the drawn core at 56e61a2, in the datasheet). The LP offset's signed sigma is 4.9 mV over the 30 samples at tt, with a mean of -2.0 mV. The 300-sample run at tt (`make offset-long`) on the schematic is in the LP offset record in doc/attempts/. READY compares IRPL with 0.85 ICHK, 4.3 sigma of the ratio's mismatch below its settled value at ss_cold (the READY mismatch margin design note). In `signoff sim signoff/wakebiquad.toml wake wake_ready release --corner tt,ss_cold,ff_hot` at commit a59d325, READY rose after every release in each of 30 mismatch samples of the wake_ready bench at every corner, with a worst margin over the bias current of 0.29 us at ss_cold (project rows ready_mismatch_faults and ready_mismatch_after_bias, judged at ss_cold), and the wake bench gave READY 0.95, 1.29 and 0.70 us after release with margins of 0.32, 0.40 and 0.36 us at tt, ss_cold and ff_hot; the table's READY rows are from the run at 4d539df, before the change. The 300-sample run (`make ready-long`) is pending in the READY mismatch record in doc/attempts/. The conveyor's headroom row was met by a VBN unit at half density and a larger pair cascode resistor, after three recorded attempts (the DDCC headroom record in doc/attempts/). At the crossings it is met since the cascode bias diode became a pair device and the VBN devices went to L = 0.9 um (the DDCC headroom crossing record in doc/attempts/). The z hold's PMOS half is a low-threshold device, so the hold clamps z at 1.62 V as well (the release kick crossing record), and the Miller capacitor is 1.15 pF with 10 kOhm, which keeps HP peaking under its row at the fast cold crossings (the HP peaking crossing record). The clamp costs wake time at ss_cold, where BP now settles at 1.76 us, over the stretch wake figure. The model (wbq/model.py, bench model) takes each conveyor's figures from block decks at the same corner and predicts fo within 1.1% and Q within 3.7% of the transistors; its Q for R1 of 2 to 10 kOhm and the cited paper's figures are in the datasheet. The stretch noise row is missed, since the conveyors' own x noise, not their z stages, sets it. The drawn cells, their matching and their own rows are described in the Layout record in doc/. The crossings outside the signoff corners, run with `make crossings`, are in the Crossings record in doc/, and their misses stand in signoff/pending, which CI prints. Two planted circuit faults must be caught: the start-up kick of bias_ref enabled by PD instead of its inverse must fail the slow-ramp start-up row, and the conveyor's compensation capacitor drawn 15 um square, which moves the model's Cx and fo, must fail hp_peak (tests/faults/).
 
 ## Sign-off
 
