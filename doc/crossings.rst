@@ -3,8 +3,10 @@ Crossings
 
 The signoff corners pair slow transistors with high passives, cold and low
 supply (ss_cold), and fast ones with low passives, hot and high supply
-(ff_hot). The crossings below take the other combinations that the
-specification's ranges allow. `make crossings` runs the shortest benches
+(ff_hot). The crossings below take seven other combinations that the
+specification's ranges allow, not every one: ss devices at 85 C and 1.98 V
+with high passives is not among them, and fo fails low there, under
+1.19 MHz. `make crossings` runs the shortest benches
 (ac, ddcc_loop, startup, release and wake, whose last run is the tone-off
 READY run) once at each, outside CI, with the configuration
 signoff/crossings/wakebiquad.toml. The sections below give the newest run

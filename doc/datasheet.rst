@@ -40,7 +40,8 @@ With VIN2 and VIN3 at VCM the filter's denominator is
 s^2 R2 R3 C1 C2 + s R1 R3 C2 / R4 + 1, so R2 and R3 set fo, R1 alone sets Q,
 and the BP peak gain is R4/R1. HP is taken at the x of the first conveyor, BP
 at the second and its inverse BPN at the third, and LP is the second
-integrating capacitor. VIN2 injects a bandpass term of unity peak gain and
+integrating capacitor. VIN2 injects a bandpass term of unity peak gain in
+the ideal filter, and less in the built one, as Q falls short of R4/R1, and
 VIN3 a lowpass term, for the universal modes.
 
 Pins
@@ -60,7 +61,8 @@ Pins
      - power-down, high to sleep; about 1.6 pF
    * - VCM
      - in
-     - signal ground, 1.0 V; returns R1 to R4 and the z holds
+     - signal ground, 1.0 V, driven from at most 50 Ohm up to 10 fo; returns
+       R1 to R4 and the z holds
    * - VIN1
      - in
      - signal input, high impedance (a conveyor gate)
@@ -69,7 +71,8 @@ Pins
      - universal-mode inputs, held at VCM for the bandpass response
    * - HP, BP, BPN
      - out
-     - x outputs, low impedance (about 56 Ohm)
+     - x outputs; drive gates only, like LP, because current drawn from them
+       enters the integrators and moves fo and Q
    * - LP
      - out
      - integrator node; drives gates only
@@ -103,14 +106,19 @@ Operating conditions
      - 1.0
      -
      - V
+   * - VCM source impedance, up to 10 fo
+     -
+     -
+     - 50
+     - Ohm
    * - Signal at VIN1, for THD under 1%
      -
      -
      - 200
      - mVpp
-   * - Load on HP, BP, BPN, LP
-     -
+   * - Load on each of HP, BP, BPN and LP, an unused one too
      - one conveyor gate and 30 fF
+     -
      -
      -
    * - PD high time, each power-down
@@ -132,13 +140,19 @@ whether a figure comes from these transistors (drawn core) or from the
 model. Signoff's own table calls every transistor figure "on the schematic",
 since two cells are still schematic. Every bench feeds VIN1 and VCM through
 50 Ohm and PD through 1 kOhm with a 1 ns edge, and loads each output with the
-y input of a biased conveyor of the same design and 30 fF.
+y input of a biased conveyor of the same design and 30 fF. That next stage
+returns its currents through the macro's VCM and its 50 Ohm. With VCM held by
+a stiff source, HP at fo/10 is that of the second-order highpass, -40 dB at
+Q = 1, and the table's figure includes a partial cancellation by the next
+stage's return current.
 
 .. include:: datasheet_table.rst
 
-The table and the curves below come from `signoff run
-signoff/wakebiquad.toml` at commit 56e61a2 (2026-12-25), in the clean-clone
-CI run, the run that the pictures name. The LP offset is the worst of the 30
+The curves below come from `signoff run signoff/wakebiquad.toml` at commit
+56e61a2 (2026-12-25), in the clean-clone CI run, the run that the pictures
+name. The table comes from the same command at 47d830e (2026-12-26), a
+commit that changed only documents and a limit after it, in a clean clone;
+its values give the same figures. The LP offset is the worst of the 30
 fixed-seed mismatch samples at tt, and the reference current is the least of
 the .op and the 20 us supply ramp at each corner.
 
@@ -345,6 +359,8 @@ Notes on use
   release, and READY can precede BP settling by a few hundred nanoseconds.
 - LP is an integrator node and drives gates only. HP, BP and BPN drive the
   resistive load of the filter itself and a gate.
+- Every output, an unused one too, must carry one conveyor gate and 30 fF,
+  because a lighter load raises fo.
 - R1 sets Q, and Q falls short of R4/R1 at high Q (see Model).
 - wake_ctrl (rtl/wake_ctrl.sv) sequences PD from a 32 MHz clock and brings
   READY into the clock domain. It keeps PD high for at least 0.5 us and

@@ -402,3 +402,10 @@ built yet, the row says which part will carry it.
      - Minor
      - The note was rewritten for the built change.
      - Read against the netlist.
+   * - U1
+     - The documents called HP, BP and BPN low impedance, gave output load
+       and VCM source only as typical, omitted the HP-at-fo/10 wiring and
+       VIN2's shortfall, and claimed every crossing.
+     - Misleads users
+     - Stated as conditions and limits.
+     - Datasheet; Crossings record.

@@ -13,7 +13,7 @@ ROWS = (
     ("lp_pass", "LP gain at fo/10", "", 2),
     ("lp_stop", "LP gain at 10 fo", "", 1),
     ("hp_pass", "HP gain at 10 fo", "", 2),
-    ("hp_stop", "HP gain at fo/10", "", 1),
+    ("hp_stop", "HP gain at fo/10", "next stage returns through VCM and its 50 Ohm", 1),
     ("hp_peak", "HP peak, 3 fo to 100 MHz", "", 2),
     ("thd", "BP THD", "1.59 MHz, 200 mVpp on VIN1", 2),
     ("thd_300mvpp", "BP THD", "1.59 MHz, 300 mVpp on VIN1", 2),

@@ -31,7 +31,7 @@ Around the filter sit a beta-multiplier reference with a start-up branch, a casc
 | VCM | in | signal ground, 1.0 V in the benches |
 | VIN1 | in | signal input |
 | VIN2, VIN3 | in | universal-mode inputs, held at VCM for the bandpass response |
-| HP, BP, BPN | out | x outputs (low impedance) |
+| HP, BP, BPN | out | x outputs; drive gates only, like LP, because current drawn from them enters the integrators and moves fo and Q |
 | LP | out | integrator node, drives gates only |
 | READY | out | high once the bias has settled, rail to rail |
 
@@ -39,7 +39,7 @@ Around the filter sit a beta-multiplier reference with a start-up branch, a casc
 
 - READY means that the bias is good. BP is settled within 2.5 us of release, and READY can precede it by a few hundred nanoseconds (see the results).
 - PD must be high while the supply ramps and for at least 50 ns at a time. A shorter pulse does not fully reset the fast-charge and hold delays, so the next wake-up is less quiet. wake_ctrl keeps PD high for at least 0.5 us and from reset.
-- LP is an integrator node and drives gates only. HP, BP and BPN are low-impedance x outputs.
+- LP is an integrator node and drives gates only. HP, BP and BPN drive gates only too, because current drawn from them enters the integrators and moves fo and Q.
 - PD presents about 1.6 pF, mostly the conveyor headers (estimated from the PD driver's current in the wake_cosim deck, outside CI), so a sky130hd buf_16 moves it in about 1.6 ns up and 0.8 ns down.
 
 ## Blocks
@@ -86,7 +86,7 @@ The datasheet (doc/datasheet.rst) gives the characteristics with min, typical an
 | BP THD, 300 mVpp at 1.59 MHz (project row) | at most 1% | 0.88 | 1.96 ** | 1.19 ** |
 | BP peak gain | -1 to 1 dB | -0.62 | | |
 | LP at fo/10, at 10 fo | -1 to 1 dB, at most -30 dB | -0.12, -31.5 | | |
-| HP at 10 fo, at fo/10 | -1 to 1 dB, at most -30 dB | -0.42, -52.9 | | |
+| HP at 10 fo, at fo/10 (the next stage returns through VCM and its 50 Ohm) | -1 to 1 dB, at most -30 dB | -0.42, -52.9 | | |
 | HP peak from 3 fo to 100 MHz (project row) | at most 2.3 dB | -0.40 | -0.23 | 0.11 |
 | PD release to READY | at most 2.5 us | 0.95 | 1.29 | 0.70 |
 | PD release to BP settled within 2%, worst of four tone phases | at most 2.5 us | 1.22 | 1.76 | 1.17 |
